@@ -1,0 +1,49 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
+
+.PHONY: all deps test pytest signoff frame buffer-dc acquire clean
+
+all: sequencer
+
+include mk/*.mk
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+pytest: all deps
+	$(PYTHON) -m pytest -q tests
+
+# every configuration whole, then the list of what is still open
+signoff: all deps
+	@status=0; for config in $(CONFIGS); do \
+		signoff run -j $(JOBS) $$config || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+frame: all deps
+	signoff sim signoff/kumux.toml frame --corner tt
+	$(PYTHON) -m measure.show_frame $(FRAME_RUN)/frame.raw build/frame_tt.png
+
+# review runs kept in records/, failures too
+buffer-dc: all
+	@mkdir -p records
+	for corner in tt ss_cold; do \
+		signoff sim signoff/kumux.toml buffer_dc --corner $$corner; \
+	done 2>&1 | tee records/buffer_dc.txt
+
+acquire: all
+	@mkdir -p records
+	for corner in tt ss_cold; do \
+		signoff sim signoff/kumux.toml acquire --corner $$corner; \
+	done 2>&1 | tee records/acquire.txt
+
+clean:
+	rm -rf build spec

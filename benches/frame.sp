@@ -1,0 +1,45 @@
+kumux frame: alternating frame at 20 MHz, then re-read with 200 ns slots
+.include benches/kumux_fixture.spice
+.param cload=10p supply_ramp=20n
+
+* 20 MHz: edge n at 25 ns + 50 ns n; wake frame from edge 4, measured frame from edge 35
+* 200 ns: edge m at 3000 ns + 200 ns m; re-read from edge 1
+vclk_fast clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 57)
+vclk_slow clk_src clk_mid pulse(0 {vddd} 3000n 1n 1n 99n 200n 21)
+vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
+vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0
++ 1750n 0 1751n {vddd} 1800n {vddd} 1801n 0
++ 3100n 0 3101n {vddd} 3300n {vddd} 3301n 0)
+vsleep sleep_src 0 0
+
+* range ends alternating, reference at the baseline
+vhigh high 0 1.3
+vlow low 0 0.9
+vs0 src0 high 0
+vs1 src1 low 0
+vs2 src2 high 0
+vs3 src3 low 0
+vs4 src4 high 0
+vs5 src5 low 0
+vs6 src6 high 0
+vs7 src7 low 0
+vs8 src8 high 0
+vs9 src9 low 0
+vs10 src10 high 0
+vs11 src11 low 0
+vs12 src12 high 0
+vs13 src13 low 0
+vs14 src14 high 0
+vs15 src15 low 0
+vsref src_ref low 0
+
+.save v(out_sig) v(out_ref) v(valid) v(busy) i(vdda) i(vddd)
++ v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
++ v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
++ v(xdut.sel15)
+.tran 1n 7050n 0 1n uic
+.control
+run
+write frame.raw
+.endc
+.end

@@ -1,0 +1,135 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import raw, waveform
+
+TAU = 2e-9
+STEP = 0.4
+BAND = 2e-3
+EXPECTED = TAU * math.log(STEP / BAND)
+
+
+def test_rc_step_settles_in_tau_log_ratio(rc_step):
+    plot = raw.read(rc_step[0])
+    t, out = plot["time"], plot["v(out)"]
+    rise = waveform.settling_time(t, out, 5e-9, STEP, BAND, stop=45e-9)
+    fall = waveform.settling_time(t, out, 45e-9, 0.0, BAND)
+    assert rise == pytest.approx(EXPECTED, rel=0.02)
+    assert fall == pytest.approx(EXPECTED, rel=0.02)
+
+
+def test_settling_counts_from_its_own_edge(rc_step):
+    plot = raw.read(rc_step[0])
+    t, out = plot["time"], plot["v(out)"]
+    # measured from the other edge, the falling step is still moving
+    with pytest.raises(waveform.MeasureError):
+        waveform.settling_time(t, out, 5e-9, STEP, BAND)
+
+
+def test_synthetic_exponential():
+    t = np.linspace(0, 60e-9, 60001)
+    start = 10e-9
+    y = np.where(t < start, 0.9, 0.5 + 0.4 * np.exp(-(t - start) / 3e-9))
+    measured = waveform.settling_time(t, y, start, 0.5, BAND)
+    assert measured == pytest.approx(3e-9 * math.log(0.4 / BAND), rel=0.01)
+    assert waveform.settling_time(t, y, start, 0.5, BAND) < 2 * 3e-9 * math.log(0.4 / BAND) / 1.5
+
+
+def test_ascii_and_binary_agree(rc_step):
+    binary, ascii_ = raw.read(rc_step[0]), raw.read(rc_step[1])
+    assert np.allclose(binary["v(out)"], ascii_["v(out)"], atol=1e-9)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(raw.RawFileError):
+        raw.read(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_truncated_raw_file_fails(rc_step, tmp_path, index):
+    data = rc_step[index].read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(raw.RawFileError):
+        raw.read(cut)
+
+
+def test_header_only_raw_file_fails(rc_step, tmp_path):
+    data = rc_step[0].read_bytes()
+    cut = tmp_path / "header.raw"
+    cut.write_bytes(data[: data.index(b"Binary:")])
+    with pytest.raises(raw.RawFileError):
+        raw.read(cut)
+
+
+def test_unknown_vector_fails(rc_step):
+    with pytest.raises(raw.RawFileError):
+        raw.read(rc_step[0])["v(nowhere)"]
+
+
+@pytest.mark.parametrize("offsets", [[0.5, -3.2, 2.9, 1.0], [1.0, 2.9, -3.2, 0.5]])
+def test_worst_offset_in_either_order(offsets):
+    assert waveform.worst(offsets) == -3.2
+
+
+@pytest.mark.parametrize("sigmas", [[1.2, 3.7, 2.0], [3.7, 2.0, 1.2], [2.0, 1.2, 3.7]])
+def test_worst_sigma_in_every_order(sigmas):
+    assert max(sigmas) == 3.7
+    assert waveform.worst(sigmas) == 3.7
+
+
+def test_spread_is_sample_sigma():
+    assert waveform.spread([1.0, -1.0, 1.0, -1.0]) == pytest.approx(math.sqrt(4 / 3))
+    with pytest.raises(waveform.MeasureError):
+        waveform.spread([1.0])
+
+
+def test_endpoint_inl():
+    x = np.linspace(0.9, 1.3, 16)
+    y = 0.97 * (x - 0.9)
+    y[7] += 0.002
+    assert waveform.endpoint_inl_percent(x, y) == pytest.approx(0.002 / (0.97 * 0.4) * 100)
+    assert waveform.endpoint_inl_percent(x[::-1], y[::-1]) == pytest.approx(0.002 / (0.97 * 0.4) * 100)
+
+
+def test_crossings_interpolate_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 1.0, 1.0, 0.0])
+    assert waveform.crossings(t, y, 0.5, "rise") == pytest.approx([0.5])
+    assert waveform.crossings(t, y, 0.5, "fall") == pytest.approx([2.5])
+
+
+def alternating(levels=16):
+    high = np.arange(levels) % 2 == 0
+    return high, np.where(high, 0.39, 0.0)
+
+
+def test_read_error_is_largest_slot_difference():
+    high, settled = alternating()
+    fast = settled.copy()
+    fast[5] += 0.0015
+    fast[9] -= 0.0032
+    assert waveform.read_error(fast, settled, high, 0.4) == pytest.approx(0.0032)
+    assert waveform.read_error(fast[::-1], settled[::-1], high[::-1], 0.4) == pytest.approx(0.0032)
+
+
+def test_read_error_refuses_a_wrong_level():
+    high, settled = alternating()
+    fast = settled.copy()
+    fast[3] = 0.35
+    with pytest.raises(waveform.MeasureError):
+        waveform.read_error(fast, settled, high, 0.4)
+
+
+def test_read_error_refuses_a_small_swing():
+    high, settled = alternating()
+    settled = settled * 0.7
+    with pytest.raises(waveform.MeasureError):
+        waveform.read_error(settled, settled, high, 0.4)
+
+
+def test_sample_outside_record_fails():
+    with pytest.raises(waveform.MeasureError):
+        waveform.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)

@@ -17,9 +17,10 @@ def slot15(plot):
 
 def figures(quiet, stepped):
     change = abs(slot15(stepped) - slot15(quiet))
-    # below a microvolt the difference is the simulator's tolerance, not the circuit
-    change = max(change, 1e-6)
-    return {"hold_ft_db": 20 * np.log10(change / STEP)}
+    # below a microvolt the difference is the simulator's tolerance, so the figure
+    # is then an upper bound taken at 1 uV
+    bounded = max(change, 1e-6)
+    return {"hold_ft_db": 20 * np.log10(bounded / STEP), "ft_change_uv": change * 1e6}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a design failure met while the first circuit was built, with its
+cause and the fix that was kept. Figures come from the scratch block benches
+named in each entry, run with ``signoff sim`` at the corner given.
+
+Channel and bus load
+--------------------
+
+Kit well diodes stop the simulator
+   The combined models divide a series resistance of 900e-12 by the junction
+   area in square microns, so a diode given its real area (150 um2 of p-well)
+   gets a resistance of picohms. Two or more channels then stopped with
+   "timestep too small", and a lone diode gave a singular matrix or false
+   currents. Each junction is now given as a sidewall of the same zero-bias
+   capacitance with a vanishing area (pw2dn ``area=1e-6 perim=206`` for the
+   150 um2 p-well, ps2dn ``perim=84`` for the 240 um2 deep n-well). The
+   leakage left is 1 to 2 pA at tt.
+
+Sample switch too weak at ss_cold
+   A regular NMOS half gave 9.5 kOhm and the PMOS half 97 kOhm at a 0.9 V
+   input, 1.7 V and -20 C, so the acquisition run held 0.973 V for a 0.9 V
+   input (73 mV error). The NMOS half is now an lvt device at W/L 100 (about
+   1 kOhm there) and the PMOS half is 24/0.15.
+
+Sleep current from short PMOS drivers
+   The local drivers drew 417 nA a channel at ff_hot asleep (7.1 uA for 17
+   channels), because a minimum-length pfet_01v8 leaks about 45 nA/um at ff
+   and 85 C. Every driver PMOS is now at L 0.25, which leaks about
+   0.005 nA/um.
+
+Sleep tie too weak at ss_cold
+   Minimum-width regular devices left 3.2 mV between a tied channel and one
+   whose input never moved. The tie is now an lvt NMOS and PMOS pair at W/L
+   2/0.5. While it is open both gates are reverse biased, so the lvt devices
+   add no leakage.
+
+Bias node kick from the force bus
+   A 0.4 V swing of the force bus couples through the gate-drain capacitance
+   of the 20 bus-load devices into vbn, and a plain diode-connected bias
+   device restores it with a time constant near 8 ns. With a stiff vbn the
+   sense bus settles to 1 mV in 3.6 to 5.8 ns, with the diode alone in 15 to
+   21 ns.
+
+Buffer and bias
+---------------
+
+Clamp reference starved
+   The P-side clamp reference sat at 0.01 V because its PMOS bodies at vdda
+   raised their thresholds. The stack device and the clamp device now have
+   their own wells tied to their sources.
+
+Gain-bandwidth too low
+   A 75 uA tail with a W=40 input pair ran at gm/Id near 10 and gave 39 MHz.
+   A 100 uA tail with a W=80 pair gives 51 MHz at tt and a 0.4 V step within
+   2 mV in 16 ns at 10 pF.
+
+Gain droop at the bottom of the range
+   With the output NMOS at W=300 its Vdsat was near 0.2 V, and the follower
+   gain fell at low outputs. At W=600 the flat range at ss_cold reaches down
+   to 0.338 V instead of 0.352 V. The droop left comes from the output
+   conductance rising at low Vds with 41 dB of loop gain.
+
+N-side clamp closer than planned
+   The output NMOS works in weak inversion (gm/Id near 20 at ss_cold), so a
+   clamp reference at 30 times the current density sits only 0.14 to 0.19 V
+   under the replica level instead of 0.3 V. The clamp device was made
+   smaller so that it engages later and leaks less at the normal level (Iq
+   moved 0.8 %).
+
+Sequencer
+---------
+
+Trigger race into the gated clock
+   At ff_hot the trigger capture register changed at E1 before the gated
+   clock edge reached the frame registers, so part of the state machine saw
+   the trigger and part did not, and the frame stuck with sel_ref and sel0
+   high but smp still high. The trigger now also passes through a latch that
+   is open only while the clock is low (``trig_held``), which gives the gated
+   registers half a period of hold margin.
+
+OR gates mapped to isolation cells
+   abc picked lpflow input-isolation cells as OR gates. The lpflow and probe
+   cells are now excluded from mapping, and the select OR is an explicit
+   or2_1 that synthesis cannot restructure.
+
+Whole circuit
+-------------
+
+Operating point of the whole circuit
+   The first whole-circuit run spent 85 s on its operating point and then
+   stopped at 0.2 ns with "timestep too small". Asleep, the hold nodes,
+   follower sources and buses are joined only through off switches and
+   leakage, and the solution found was not one the circuit can reach. The
+   benches now start from zero with the supplies ramping up under reset
+   (``uic``), as the chip powers up, and every latch is defined by reset.

@@ -1,0 +1,86 @@
+# Kumux
+
+Kumux is a 16-channel sample-and-hold analogue multiplexer for the readout chip of a silicon strip tracker, on SKY130 at one 1.8 V supply. Sixteen signal channels and one reference channel track their shaper outputs, hold them on a trigger and are read out serially at 20 MHz to an off-chip ADC through two identical class-A push-pull buffers. The ADC takes out_sig minus out_ref, so pedestal, charge injection and feedthrough common to all channels cancel. The buffers power down between trigger bursts and wake on the next trigger.
+
+The design carries the CERN analogue multiplexer of 1995 (J. Kaplon, "Fast, low power, analogue multiplexer for readout of multichannel electronics", sections 2 and 3) from plus and minus 2 V to one 1.8 V supply. Each buffer is that paper's push-pull stage: two error amplifiers drive the gates of a common-source NMOS and PMOS output pair, compensated by split Miller capacitors of 3 pF each (0.3 of the largest load of 20 pF) with a nulling resistor in series with each.
+
+## Block diagram
+
+```
+in[k] ─1k─┬─ kumux_channel (x16) ──force──┬── force_sig ── kumux_bus_load ── vss
+          │   sample TG, 2 pF MIM hold,    │
+          │   lvt follower in deep n-well, └── sense_sig ── kumux_buffer ── out_sig ─ 10 to 20 pF
+          │   force and sense select TGs                    (signal)
+in_ref ─1k── kumux_channel (reference) ──── force_ref ── kumux_bus_load ── vss
+                                       └── sense_ref ── kumux_buffer ── out_ref ─ 10 to 20 pF
+                                                        (reference)
+iref (10 uA) ── kumux_bias ── vbn, vbp, powered by wake
+clk rst_n trig sleep ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake, valid, busy, token_out
+```
+
+Each follower drives its bus pair through two switches. The force switch carries the 200 uA bus-load current, and the buffer takes its input from the sense bus, which carries no DC current, so the switch drop never reaches the output.
+
+## Results
+
+Every figure comes from the schematic (transistors of the kit, with junction areas and estimated wire loads), simulated in ngspice through `signoff sim signoff/kumux.toml BENCH --corner CORNER`. No block is drawn yet, so no figure is from an extracted layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low).
+
+RESULTS_TABLE
+
+The rows that are not built yet (the model's agreement, the sequencer's own benches and flow) and the parts of the specification still to come are listed, with their reasons, in [signoff/pending](signoff/pending). That file is the one list of what is not met.
+
+![Alternating frame at 20 MHz](doc/frame_tt.png)
+
+The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot (bench frame, tt, schematic, from `make frame`).
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| in0 to in15 | input | 0.9 to 1.3 V, 1 kOhm source | shaper outputs |
+| in_ref | input | shaper baseline | reference channel input |
+| out_sig, out_ref | output | about 0.23 to 0.72 V | buffer outputs, 10 to 20 pF each |
+| iref | input | 10 uA into the pin | bench reference current, to be gated off while asleep |
+| clk | input | 1.8 V CMOS, 20 MHz | readout clock |
+| rst_n | input | 1.8 V CMOS | asynchronous reset, synchronous release |
+| trig | input | 1.8 V CMOS, one clock wide | hold all channels and read one frame |
+| sleep | input | 1.8 V CMOS | power down after the frame, wake on the next trigger |
+| busy | output | 1.8 V CMOS | high from the hold to the end of the frame |
+| valid | output | 1.8 V CMOS | high during slots 0 to 15 |
+| wake | output | 1.8 V CMOS | high while the analogue blocks are powered |
+| token_out | output | 1.8 V CMOS | high during slot 15, to chain a second chip |
+| vdda, vddd, vss | supply | 1.7 to 1.9 V | analogue and logic supplies |
+
+## Operation
+
+At rest smp is high and every hold capacitor tracks its input. A trigger captured on a clock edge makes the next edge the hold: smp falls and busy rises. When the circuit is awake, sel_ref and sel0 rise one clock later, one lead-in clock passes with both buses driven, and slot 0 starts with valid. Each slot lasts one clock (50 ns), and the ADC samples 35 ns into it. Consecutive selects overlap by a kit delay gate (make before break), because an undriven bus would be pulled toward vss. After slot 15 the selects fall, smp rises and busy falls. A trigger while busy is ignored.
+
+Reset leaves the circuit asleep. Only a trigger ends the asleep state. It raises wake together with the hold, sel_ref and sel0 rise with it so that the buses are driven while the buffers start, and slot 0 starts WAKE_CYCLES clocks later (12, 600 ns). With sleep high at the end of a frame, wake falls, and the bias, bus loads, channel sinks and buffers turn off. The frame registers' clock is then gated, and only the trigger capture and the clock gate stay clocked. While asleep each channel's follower source is tied to its hold node, so a channel whose input moved during sleep starts the hold from its own level.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_error_amp, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
+| rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
+| scripts/ | the synthesis script and the converter that types the gate netlist as kit-cell SPICE |
+| benches/ | plain ngspice decks, one a bench |
+| measure/ | the Python measurements that the benches' post steps run |
+| tests/ | Python tests, the sequencer's Icarus bench, and the test inputs in tests/cases |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| records/ | recorded output of review runs kept outside CI |
+| doc/ | design review, design notes and plots |
+
+## Use
+
+A fresh machine of this project's kind has the tools (ngspice, Yosys, Icarus Verilog, the SKY130 kit under $PDK_ROOT and signoff). Two commands cover the work:
+
+```
+make frame   # builds the sequencer netlist, runs the whole circuit at tt, prints the frame and writes build/frame_tt.png
+make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
+```
+
+Both install the pinned Python packages of requirements.txt first. The review runs are `make buffer-dc` (the buffer's unity-gain DC sweep at tt and ss_cold) and `make acquire` (a late input step before the hold), which write their output to records/.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at every corner and holds each figure to the specification's limits in signoff/kumux.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.

@@ -35,15 +35,17 @@ frame: all deps
 # review runs kept in records/, failures too
 buffer-dc: all
 	@mkdir -p records
+	{ echo "make buffer-dc, schematic, at commit $$(git rev-parse --short HEAD)"; \
 	for corner in tt ss_cold; do \
 		signoff sim signoff/kumux.toml buffer_dc --corner $$corner; \
-	done 2>&1 | tee records/buffer_dc.txt
+	done; } 2>&1 | tee records/buffer_dc.txt
 
 acquire: all
 	@mkdir -p records
+	{ echo "make acquire, schematic, at commit $$(git rev-parse --short HEAD)"; \
 	for corner in tt ss_cold; do \
 		signoff sim signoff/kumux.toml acquire --corner $$corner; \
-	done 2>&1 | tee records/acquire.txt
+	done; } 2>&1 | tee records/acquire.txt
 
 clean:
 	rm -rf build spec

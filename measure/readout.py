@@ -11,6 +11,9 @@ from measure import raw, waveform
 SAMPLE_DELAY = 35e-9
 SLOTS = 16
 
+# every bench holds rst_n low until 100 ns; outputs can glitch while the supplies ramp
+RESET_RELEASE = 100e-9
+
 
 def run_file(name):
     """A file that the deck wrote into its run folder."""
@@ -28,8 +31,9 @@ def supply(name):
 
 
 def logic_edges(plot, vector, edge="rise"):
-    signal = plot[vector]
-    return waveform.crossings(plot["time"], signal, 0.5 * supply("vddd"), edge)
+    """Edges of a logic signal after the release of reset."""
+    edges = waveform.crossings(plot["time"], plot[vector], 0.5 * supply("vddd"), edge)
+    return edges[edges > RESET_RELEASE]
 
 
 def slot_starts(plot, frame):

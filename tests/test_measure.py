@@ -34,7 +34,6 @@ def test_synthetic_exponential():
     y = np.where(t < start, 0.9, 0.5 + 0.4 * np.exp(-(t - start) / 3e-9))
     measured = waveform.settling_time(t, y, start, 0.5, BAND)
     assert measured == pytest.approx(3e-9 * math.log(0.4 / BAND), rel=0.01)
-    assert waveform.settling_time(t, y, start, 0.5, BAND) < 2 * 3e-9 * math.log(0.4 / BAND) / 1.5
 
 
 def test_ascii_and_binary_agree(rc_step):

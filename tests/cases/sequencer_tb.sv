@@ -99,6 +99,14 @@ module sequencer_tb;
     endtask
 
     // one frame from the capturing edge E0 to the return to tracking
+    // idle and asleep for a number of edges, with no gated clock edge
+    task automatic expect_asleep(int edges);
+        gated_edges = 0;
+        repeat (edges) next_edge();
+        expect_idle(1'b0);
+        expect_bit("gated clock still", gated_edges == 0, 1'b1);
+    endtask
+
     task automatic check_frame(bit asleep, bit sleep_at_end, int busy_trig_slot = -1);
         int select_start;
         int start;
@@ -173,18 +181,15 @@ module sequencer_tb;
         check_frame(1'b1, 1'b1);
         close_test("asleep trigger wakes, counts WAKE_CYCLES and sleeps again");
 
-        gated_edges = 0;
         sleep = 1'b0;
-        repeat (20) next_edge();
-        expect_idle(1'b0);
-        expect_bit("gated clock still", gated_edges == 0, 1'b1);
+        expect_asleep(20);
         close_test("low sleep alone never wakes, gated clock stopped");
 
         check_frame(1'b1, 1'b0);
         close_test("trigger with sleep low while asleep still counts WAKE_CYCLES");
 
         check_frame(1'b0, 1'b0);
-        close_test("awake trigger has a two-clock select_start-in");
+        close_test("awake trigger has a two-clock lead-in");
 
         check_frame(1'b0, 1'b0, 5);
         repeat (10) next_edge();
@@ -194,10 +199,7 @@ module sequencer_tb;
         check_frame(1'b0, 1'b1, 0);
         close_test("trigger in the first slot is ignored, sleep at the end powers down");
 
-        gated_edges = 0;
-        repeat (10) next_edge();
-        expect_idle(1'b0);
-        expect_bit("gated clock still", gated_edges == 0, 1'b1);
+        expect_asleep(10);
         close_test("asleep after an awake frame");
 
         reset_dut(1'b0);

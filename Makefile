@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 
-.PHONY: all deps test pytest signoff frame buffer-dc acquire clean
+.PHONY: all deps test pytest signoff frame buffer-dc acquire core-mismatch clean
 
 all: sequencer
 
@@ -30,7 +30,7 @@ test: pytest signoff
 
 frame: all deps
 	signoff sim signoff/kumux.toml frame --corner tt
-	$(PYTHON) -m measure.show_frame $(FRAME_RUN)/frame.raw build/frame_tt.png
+	SIGNOFF_VDD=1.8 SIGNOFF_VDDD=1.8 $(PYTHON) -m measure.show_frame $(FRAME_RUN)/frame.raw build/frame_tt.png
 
 # review runs kept in records/, failures too
 buffer-dc: all
@@ -46,6 +46,16 @@ acquire: all
 	for corner in tt ss_cold; do \
 		signoff sim signoff/kumux.toml acquire --corner $$corner; \
 	done; } 2>&1 | tee records/acquire.txt
+
+# 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each
+core-mismatch: all deps
+	@mkdir -p records
+	{ echo "make core-mismatch, schematic, at commit $$(git rev-parse --short HEAD)"; \
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/kumux.toml stability --corner $$corner --samples 30 \
+			--out build/core_mismatch/$$corner && \
+		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability; \
+	done; } 2>&1 | tee records/core_mismatch.txt
 
 clean:
 	rm -rf build spec

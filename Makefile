@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 
-.PHONY: all deps test pytest signoff frame buffer-dc acquire core-mismatch clean
+.PHONY: all deps test pytest signoff frame buffer-dc acquire core-mismatch crossings clean
 
 all: sequencer
 
@@ -56,6 +56,15 @@ core-mismatch: all deps
 			--out build/core_mismatch/$$corner && \
 		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability; \
 	done; } 2>&1 | tee records/core_mismatch.txt
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS := fs_cold,sf_cold,ff_low,ff_rc_high,ss_rc_low
+
+crossings: all deps
+	@mkdir -p records
+	{ echo "make crossings, schematic, at commit $$(git rev-parse --short HEAD)"; \
+	signoff sim crossings/kumux_crossings.toml acquire buffer_dc stability overload \
+		--corner $(CROSSINGS) -j $(JOBS); } 2>&1 | tee records/crossings.txt
 
 clean:
 	rm -rf build spec

@@ -95,3 +95,15 @@ Operating point of the whole circuit
    leakage, and the solution found was not one the circuit can reach. The
    benches now start from zero with the supplies ramping up under reset
    (``uic``), as the chip powers up, and every latch is defined by reset.
+
+Registers that lost their data in the simulator
+   In the first mismatch run of the offset bench the select shift register
+   stopped part way through the frame in three of five samples at tt, and a
+   flop whose D input had been stable for 50 ns kept its old state at the
+   clock edge. Larger flops and a stronger clock gate moved the failures
+   around instead of removing them. The same sequencer with the transient's
+   truncation-error tolerance tightened from ngspice's default (trtol 7) to
+   1, or with the time step held to 0.1 ns, passed every sample, so the
+   failures came from time steps too coarse to follow the flops' internal
+   latches. Every bench now runs with trtol 1, and the sequencer keeps its
+   original cells.

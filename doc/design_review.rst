@@ -46,9 +46,10 @@ First review
      - Output devices well above 15 gmi, a high_po nulling resistor in
        series with each 3 pF Miller capacitor, mirror poles well above GB.
      - Bench stability at tt, ss_cold and ff_hot (row phase_margin), 74 to
-       76 degrees. Ten mismatch samples at each corner in a scratch run gave
-       73.6 to 77.2 degrees. The 30-sample run is open (pending row
-       core_mismatch_30).
+       76 degrees. ``make core-mismatch`` runs it on 30 mismatch samples at
+       each corner (``records/core_mismatch.txt``): the least margin is 73.1
+       degrees (ff_hot), and the sample with the lowest Iq has 73.2 to 74.5
+       degrees.
    * - DR4
      - major
      - Iq follows the difference of the error amplifiers' offsets, about 40 %
@@ -56,9 +57,10 @@ First review
      - Error amplifiers near 20 dB, output level set by a replica of the
        output device.
      - Bench offset prints iq_sig_ma and iq_ref_ma beside sigma_mv in every
-       mismatch sample. Ten samples at each corner of the stability bench in
-       a scratch run gave 1.17 to 1.82 mA, -22 % to +21 % of 1.5 mA. The
-       30-sample run is open (pending row core_mismatch_30).
+       mismatch sample. ``make core-mismatch`` (30 samples at each corner,
+       ``records/core_mismatch.txt``) gives Iq from 1.12 mA (ss_cold) to
+       1.85 mA (ff_hot). The corner shift of the mean plus 3 sigma reaches
+       31.8 % at ss_cold, inside the 35 % allowance, so no Iq servo is built.
    * - DR5
      - major
      - Slot 0 after wake starts from an undriven sense bus, from the wrong
@@ -102,8 +104,10 @@ Second review
        follower source to its hold node while asleep.
      - Channel block run: a tied channel whose input fell from 1.3 V to 0.9 V
        200 ns before the hold reads within 0.1 uV of one that stayed at
-       0.9 V, against 4.3 to 6.1 mV without the tie. A whole-circuit wake run
-       with inputs moving in sleep is open (pending row wake_moving_inputs).
+       0.9 V, against 4.3 to 6.1 mV without the tie. Whole circuit: bench
+       sleepmove (row sleep_input_move, 2 mV at most) reads such a channel in
+       slot 0 of the first frame after wake beside a neighbour that stayed at
+       0.9 V.
    * - 2
      - Leaving reset with sleep low, the user cannot tell when slot 0 starts.
      - Held. Only a trigger ends the asleep state, and every wake counts
@@ -124,6 +128,6 @@ Second review
      - The NMOS output device cannot meet 0.1 V Vdsat, gm/Id near 8 and the
        Iq spread together.
      - Held in part. The NMOS is sized for headroom (W 600, gm/Id near 20),
-       and the Iq spread over ten samples at three corners stays inside
-       -22 % to +21 %, so the servo was not needed at this point.
-     - Bench offset (Iq in each sample) and the open 30-sample core run.
+       and the Iq spread of 30 mismatch samples at each corner stays inside
+       the 35 % allowance, so the servo was not needed.
+     - Bench offset (Iq in each sample) and ``make core-mismatch``.

@@ -19,11 +19,7 @@ opt_clean -purge
 # map to the kit
 # the low-power isolation cells and probes are kept out of plain logic
 set dont_use {-dont_use *lpflow* -dont_use *probe*}
-
-# dfrtp_1 and dfrtp_2 lost a stable D in some of ten mismatch samples with the kit's
-# mismatch models, and dfrtp_4 held in all of them, so only the largest reset and set
-# flops are used
-dfflibmap -liberty $liberty {*}$dont_use -dont_use *dfrtp_1 -dont_use *dfrtp_2 -dont_use *dfstp_1 -dont_use *dfstp_2
+dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 

@@ -81,9 +81,10 @@ First review
      - A dead strip or a saturated shaper rails the error amplifiers, and the
        next slot recovers late.
      - Output clamps on both error amplifiers.
-     - A buffer-level run (railed input at 0, 1.2 and 1.7 V, back to 0.5 V)
-       recovered in 17.4 to 20 ns at tt. The whole-circuit frame with inputs
-       at 0 V and vdd is not built (pending row overload).
+     - Bench overload (row overload_recovery, 2 mV at most, a row of the
+       project's own): a frame at 20 MHz with channel 3 at 0 V and channel 7
+       at vdd, where slots 4 and 8 are read 35 ns in and compared with the
+       same steps after normal channels (slots 2 and 6).
 
 Second review
 -------------

@@ -5,7 +5,7 @@ import numpy as np
 from measure import readout, waveform
 
 IQ_WINDOW = 10e-9
-OUTPUT_DEVICE = "@m.xdut.xcore.{}.xmn.msky130_fd_pr__nfet_01v8[id]"
+OUTPUT_DEVICE = "i(@m.xdut.xcore.{}.xmn.msky130_fd_pr__nfet_01v8[id])"
 
 
 def quiescent_current(plot, buffer, stop):

@@ -152,17 +152,22 @@ module sequencer_tb;
         end
     endtask
 
+    // asleep through reset and after its release
+    task automatic release_reset();
+        repeat (3) @(negedge clk);
+        expect_idle(1'b0);
+        rst_n = 1'b1;
+        repeat (3) next_edge();
+        expect_idle(1'b0);
+    endtask
+
     task automatic reset_dut(bit sleep_level);
         checking_x = 1'b0;
         sleep = sleep_level;
         @(negedge clk);
         rst_n = 1'b0;
         #1 checking_x = 1'b1;
-        repeat (3) @(negedge clk);
-        expect_idle(1'b0);
-        rst_n = 1'b1;
-        repeat (3) next_edge();
-        expect_idle(1'b0);
+        release_reset();
     endtask
 
     initial begin
@@ -171,11 +176,7 @@ module sequencer_tb;
         // x-initialised flops, reset right after time zero
         #0.5 rst_n = 1'b0;
         #0.5 checking_x = 1'b1;
-        repeat (3) @(negedge clk);
-        expect_idle(1'b0);
-        rst_n = 1'b1;
-        repeat (3) next_edge();
-        expect_idle(1'b0);
+        release_reset();
         close_test("reset with sleep high");
 
         check_frame(1'b1, 1'b1);

@@ -67,7 +67,8 @@ Reset leaves the circuit asleep. Only a trigger ends the asleep state. It raises
 | measure/ | the Python measurements that the benches' post steps run |
 | tests/ | Python tests, the sequencer's Icarus bench, and the test inputs in tests/cases |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| records/ | recorded output of review runs kept outside CI |
+| crossings/ | the configuration of the corner crossings, run outside CI |
+| records/ | recorded output of the runs kept outside CI |
 | doc/ | design review, design notes and plots |
 
 ## Use
@@ -79,7 +80,14 @@ make frame   # builds the sequencer netlist, runs the whole circuit at tt, print
 make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install the pinned Python packages of requirements.txt first. The review runs are `make buffer-dc` (the buffer's unity-gain DC sweep at tt and ss_cold) and `make acquire` (a late input step before the hold), which write their output to records/.
+Both install the pinned Python packages of requirements.txt first. Four runs are kept outside CI and write their output to records/:
+
+| Target | Run |
+|---|---|
+| `make buffer-dc` | the buffer's unity-gain DC sweep over the bus range at tt and ss_cold |
+| `make acquire` | a 1.3 V to 0.9 V input step 40 ns before the hold, at tt and ss_cold |
+| `make core-mismatch` | 30 mismatch samples of the stability bench at each corner, Iq of both buffers and phase margin |
+| `make crossings` | the shortest bench of each block at fs and sf at -20 C and 1.7 V, ff at 85 C and 1.7 V, and passives against transistors |
 
 ## Sign-off
 

@@ -27,9 +27,11 @@ First review
        100 uA tail near 0.1 V Vdsat.
      - ``make buffer-dc`` (bench buffer_dc) at tt and ss_cold, recorded in
        ``records/buffer_dc.txt``. Gain flat within 0.1 % up to 0.8 V at tt
-       and 0.702 V at ss_cold, tail margin 220 mV and 50 mV. The fs and sf
-       crossings at -20 C and 1.7 V were run once with corners added to a
-       scratch configuration: flat to 0.8 V (fs) and 0.700 V (sf).
+       and 0.702 V at ss_cold, tail margin 220 mV and 50 mV. ``make
+       crossings`` (``records/crossings.txt``) runs it at fs and sf at -20 C
+       and 1.7 V: flat to 0.8 V (fs) and 0.700 V (sf), tail margin 88 mV and
+       54 mV. Each is above that corner's bus top. Below about 0.34 to 0.41 V
+       the gain falls by more than 0.1 %, which the inl bench includes.
    * - DR2
      - blocker
      - At ff, 85 C with the clock running, about 25 clocked flops draw 12 to

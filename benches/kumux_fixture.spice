@@ -7,8 +7,9 @@
 
 * supplies ramp up under reset, so the run starts from a defined power-up state
 * and not from an operating point of a circuit full of floating nodes
-vdda vdda 0 pwl(0 0 {supply_ramp} {vdd})
-vddd vddd 0 pwl(0 0 {supply_ramp} {vddd})
+.param supply_start=0
+vdda vdda 0 pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
+vddd vddd 0 pwl(0 {supply_start * vddd} {supply_ramp} {vddd})
 
 * logic inputs through 100 ohm
 rclk clk_src clk 100
@@ -17,7 +18,10 @@ rtrig trig_src trig 100
 rsleep sleep_src sleep 100
 
 * bench reference, gated by wake
+* the source loses its current as iref nears vdda, as a real one does, so it cannot
+* drive the pin without limit while the bias block has cut its input path
 biref vdda iref i = {10u} * min(max(v(wake) / {vddd} * 2 - 0.5, 0), 1)
++ * min(max((v(vdda) - v(iref)) / 0.2, 0), 1)
 
 * shaper outputs through 1 kohm
 r0 src0 in0 1k

@@ -2,8 +2,9 @@ kumux wake: first sample after a trigger from sleep, sense buses started at vss 
 .include benches/kumux_fixture.spice
 .param cload=10p
 .param bus_high=0
-* a fast ramp, so the buses hold their starting rail while the circuit powers up
-.param supply_ramp=1n
+* supplies already up at the start, so the buses hold their starting rail
+* without forward-biasing the switches' junctions to a well still at 0 V
+.param supply_ramp=1n supply_start=1
 
 * edge n at 25 ns + 50 ns n; trigger at edge 4 wakes the circuit at edge 5, slot 0 starts at
 * edge 17 and the clock then stops, so slot 0 lasts until the end and gives the settled read

@@ -107,3 +107,12 @@ Registers that lost their data in the simulator
    failures came from time steps too coarse to follow the flops' internal
    latches. Every bench now runs with trtol 1, and the sequencer keeps its
    original cells.
+
+Wake bench stalled at power-up
+   With trtol 1, the wake runs at ss_cold and ff_hot stopped within 0.1 ns
+   of the start. The bench sets both buses to vdd at time zero while the
+   supplies ramped from 0 V, so the select switches' p+ junctions were
+   forward biased into a well at 0 V, and the bench reference drove a cut
+   input without limit. The wake bench now starts with the supplies already
+   up, and the bench reference loses its current as the pin nears vdda, as
+   a real source does.

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was designed, and a second set of
 cases was worked through it later. Each finding below was checked against the
 circuit with the bench or run named beside it. Runs are ``signoff sim
 signoff/kumux.toml BENCH --corner CORNER`` on the schematic unless the entry
-says otherwise, and their figures are the ones quoted in the tables below.
+says otherwise. The CI run of commit 50a69a1 ran every bench that has a row
+(frame, settle, stability, wake, inl, offset, powerdown, feedthrough, overload
+and sleepmove) at its corners, and each row was met. The benches buffer_dc and
+acquire have no row and run only through their make targets.
 
 First review
 ------------
@@ -38,9 +41,9 @@ First review
        16 uA asleep.
      - The frame registers' clock is gated with sky130_fd_sc_hd__dlclkp
        while asleep.
-     - Bench powerdown at ff_hot, row powerdown_current: 1.19 uA. The
-       sequencer alone draws 1.73 uA from vddd asleep at ff_hot in a scratch
-       run.
+     - Bench powerdown at ff_hot, row powerdown_current: 1.87 uA in the CI
+       run of commit 50a69a1. The sequencer alone drew 1.73 uA from vddd
+       asleep at ff_hot in a scratch run of its gate netlist.
    * - DR3
      - blocker
      - Phase margin at 20 pF falls to 44 to 52 degrees at ff_hot at the

@@ -2,7 +2,7 @@
 
 Kumux is a 16-channel sample-and-hold analogue multiplexer for the readout chip of a silicon strip tracker, on SKY130 at one 1.8 V supply. Sixteen signal channels and one reference channel track their shaper outputs, hold them on a trigger and are read out serially at 20 MHz to an off-chip ADC through two identical class-A push-pull buffers. The ADC takes out_sig minus out_ref, so pedestal, charge injection and feedthrough common to all channels cancel. The buffers power down between trigger bursts and wake on the next trigger.
 
-The design carries the CERN analogue multiplexer of 1995 (J. Kaplon, "Fast, low power, analogue multiplexer for readout of multichannel electronics", sections 2 and 3) from plus and minus 2 V to one 1.8 V supply. Each buffer is that paper's push-pull stage: two error amplifiers drive the gates of a common-source NMOS and PMOS output pair, compensated by split Miller capacitors of 3 pF each (0.3 of the largest load of 20 pF) with a nulling resistor in series with each.
+The design carries the CERN analogue multiplexer of 1995 (J. Kaplon, "Fast, low power, analogue multiplexer for readout of multichannel electronics", section 2) from plus and minus 2 V to one 1.8 V supply. Each buffer is that paper's push-pull stage: two error amplifiers drive the gates of a common-source NMOS and PMOS output pair, compensated by split Miller capacitors of 3 pF each (0.3 of the largest load of 20 pF) with a nulling resistor in series with each.
 
 ## Block diagram
 
@@ -22,15 +22,35 @@ Each follower drives its bus pair through two switches. The force switch carries
 
 ## Results
 
-Every figure comes from the schematic (transistors of the kit, with junction areas and estimated wire loads), simulated in ngspice through `signoff sim signoff/kumux.toml BENCH --corner CORNER`. No block is drawn yet, so no figure is from an extracted layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low).
+Every figure comes from the schematic (transistors of the kit, with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 50a69a1. No block is drawn yet, so no figure is from an extracted layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (spec/table.md of that run), copied here unchanged. "Worst" is the worst corner's figure, and rows marked not measured have no bench yet. The last two rows are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.028588 | mV | tt | 0.028588 | 0.028588 | met on the schematic |
+| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.03897 | mV | ss_cold | 0.025958 | 0.03897 | met on the schematic |
+| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 16.592 | ns | ss_cold cload=10p | 14.405 | 16.592 | met on the schematic |
+| Buffer phase margin, 20 pF | at least 55 | 74.106 | deg | ff_hot cload=20p | 74.106 | 75.991 | met on the schematic |
+| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 252.61 | ns | ss_cold | 213.61 | 252.61 | met on the schematic |
+| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.31521 | % | tt | 0.24876 | 0.31521 | met on the schematic |
+| Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.0891 | mV | tt sample 7 | 0.49624 | 1.0891 | met on the schematic |
+| Active power during readout | at most 12 | 8.8537 | mW | tt | 8.8537 | 8.8537 | met on the schematic |
+| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 1.8689 | uA | ff_hot | 1.8689 | 1.8689 | met on the schematic |
+| Model settling time within 2 mV against the transistors | at most 3 |  | ns |  |  |  | not measured |
+| Settling within 2 mV, 20 pF | at most 25 | 16.001 | ns | ss_cold cload=20p | 13.515 | 16.001 | met on the schematic (stretch) |
+| Hold-mode feedthrough | at most -60 | -112.04 | dB | tt | -112.04 | -112.04 | met on the schematic (stretch) |
+| Self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs with an unknown value after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.94091 | mV | ff_hot | 0.035052 | 0.94091 | met on the schematic |
+| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.13266 | mV | ff_hot | 0.10262 | 0.13266 | met on the schematic |
 
 The rows that are not built yet (the model's agreement, the sequencer's own benches and flow) and the parts of the specification still to come are listed, with their reasons, in [signoff/pending](signoff/pending). That file is the one list of what is not met.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
-The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot (bench frame, tt, schematic, from `make frame`).
+The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot. It was drawn by `python3 -m measure.show_frame` (the plot step of `make frame`) from the frame bench's tt run in the same CI run of commit 50a69a1.
 
 ## Ports
 

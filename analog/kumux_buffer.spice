@@ -1,6 +1,7 @@
 .subckt kumux_buffer in fb out vbn vbp en vdda vss
 
 * enable inverter
+* minimum devices, it only drives the clamp gates
 XIP enb en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
@@ -49,6 +50,8 @@ XR2 out m2 vss sky130_fd_pr__res_high_po_5p73 l=0.85
 XC2 m2 gp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * power-down
+* the larger clamps sit on the output gates, which carry the 3 pF miller capacitors
+* and the output devices' gates, and the small ones park bias gates at the rails
 XSB pb en vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSN gn enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSP gp en vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while the first circuit was built, with its
-cause and the fix that was kept. Figures come from the scratch block benches
-named in each entry, run with ``signoff sim`` at the corner given.
+cause and the fix that was kept. Figures in the channel, buffer and sequencer
+entries come from scratch benches of that block alone, which are not kept in
+the repository, run with ``signoff sim`` at the corner given (tt where none is
+given). The whole-circuit entries name the committed bench that showed them.
 
 Channel and bus load
 --------------------
@@ -52,9 +54,9 @@ Clamp reference starved
    their own wells tied to their sources.
 
 Gain-bandwidth too low
-   A 75 uA tail with a W=40 input pair ran at gm/Id near 10 and gave 39 MHz.
-   A 100 uA tail with a W=80 pair gives 51 MHz at tt and a 0.4 V step within
-   2 mV in 16 ns at 10 pF.
+   A 75 uA tail with a W=40 input pair ran at gm/Id near 10 and gave 39 MHz
+   in the stability bench. A 100 uA tail with a W=80 pair gives 51 MHz at tt
+   and a 0.4 V step within 2 mV in 16 ns at 10 pF.
 
 Gain droop at the bottom of the range
    With the output NMOS at W=300 its Vdsat was near 0.2 V, and the follower
@@ -89,24 +91,27 @@ Whole circuit
 -------------
 
 Operating point of the whole circuit
-   The first whole-circuit run spent 85 s on its operating point and then
-   stopped at 0.2 ns with "timestep too small". Asleep, the hold nodes,
-   follower sources and buses are joined only through off switches and
-   leakage, and the solution found was not one the circuit can reach. The
+   The first whole-circuit run (bench frame, tt) spent 85 s on its operating
+   point and then stopped at 0.2 ns with "timestep too small". Asleep, the
+   hold nodes, follower sources and buses are joined only through off
+   switches and leakage, and the operating point found had follower sources
+   0.4 V under their hold nodes with the sleep tie closed, which the channels
+   alone with ideal control inputs did not show. The
    benches now start from zero with the supplies ramping up under reset
    (``uic``), as the chip powers up, and every latch is defined by reset.
 
 Registers that lost their data in the simulator
-   In the first mismatch run of the offset bench the select shift register
-   stopped part way through the frame in three of five samples at tt, and a
-   flop whose D input had been stable for 50 ns kept its old state at the
-   clock edge. Larger flops and a stronger clock gate moved the failures
-   around instead of removing them. The same sequencer with the transient's
-   truncation-error tolerance tightened from ngspice's default (trtol 7) to
-   1, or with the time step held to 0.1 ns, passed every sample, so the
-   failures came from time steps too coarse to follow the flops' internal
-   latches. Every bench now runs with trtol 1, and the sequencer keeps its
-   original cells.
+   In the first mismatch run of the offset bench (tt) the select shift register
+   stopped part way through the frame in each of the four samples that
+   finished, and a flop whose D input had been stable for 50 ns kept its old
+   state at the clock edge. A run of the sequencer alone failed in three of
+   four samples. Larger flops and a stronger clock gate moved the failures
+   around instead of removing them. With the transient's truncation-error
+   tolerance tightened from ngspice's default (trtol 7) to 1, the original
+   sequencer passed all four samples, and the larger-cell variant passed with
+   the time step held to 0.1 ns. The failures came from time steps too coarse
+   to follow the flops' internal latches. Every bench now runs with trtol 1,
+   and the sequencer keeps its original cells.
 
 Wake bench stalled at power-up
    With trtol 1, the wake runs at ss_cold and ff_hot stopped within 0.1 ns

@@ -46,13 +46,16 @@ def slot_starts(plot, frame):
     if len(rises) <= frame:
         raise waveform.MeasureError(f"frame {frame} never started: valid rose {len(rises)} times")
     start = rises[frame]
+    falls = logic_edges(plot, "v(valid)", "fall")
+    falls = falls[falls > start]
+    stop = falls[0] if falls.size else np.inf
     starts = [start]
     for k in range(1, SLOTS):
         edges = logic_edges(plot, f"v(xdut.sel{k})")
-        later = edges[edges > start]
-        if later.size == 0:
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size == 0:
             raise waveform.MeasureError(f"sel{k} never rose in frame {frame}")
-        starts.append(later[0])
+        starts.append(inside[0])
     return np.array(starts)
 
 

@@ -44,6 +44,16 @@ def test_read_frame_samples_35ns_into_each_slot():
     assert np.abs(early - levels).max() > 0.1
 
 
+def test_select_of_a_later_frame_is_not_taken():
+    levels = np.full(16, 0.2)
+    plot = frame_plot(500e-9, levels)
+    t = plot["time"]
+    # sel9 stuck low in this frame, high only after valid has fallen
+    plot.data["v(xdut.sel9)"] = pulse(t, 500e-9 + 16.5 * PERIOD, t[-1] + 1)
+    with pytest.raises(waveform.MeasureError):
+        readout.slot_starts(plot, 0)
+
+
 def test_power_up_glitch_is_not_a_frame():
     levels = np.full(16, 0.2)
     plot = frame_plot(500e-9, levels, glitch=True)

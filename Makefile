@@ -1,4 +1,8 @@
 PYTHON ?= python3
+
+# the recorded runs pipe through tee, and a failed run must still fail the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
@@ -36,26 +40,27 @@ frame: all deps
 buffer-dc: all
 	@mkdir -p records
 	{ echo "make buffer-dc, schematic, at commit $$(git rev-parse --short HEAD)"; \
-	for corner in tt ss_cold; do \
-		signoff sim signoff/kumux.toml buffer_dc --corner $$corner; \
-	done; } 2>&1 | tee records/buffer_dc.txt
+	status=0; for corner in tt ss_cold; do \
+		signoff sim signoff/kumux.toml buffer_dc --corner $$corner || status=1; \
+	done; exit $$status; } 2>&1 | tee records/buffer_dc.txt
 
 acquire: all
 	@mkdir -p records
 	{ echo "make acquire, schematic, at commit $$(git rev-parse --short HEAD)"; \
-	for corner in tt ss_cold; do \
-		signoff sim signoff/kumux.toml acquire --corner $$corner; \
-	done; } 2>&1 | tee records/acquire.txt
+	status=0; for corner in tt ss_cold; do \
+		signoff sim signoff/kumux.toml acquire --corner $$corner || status=1; \
+	done; exit $$status; } 2>&1 | tee records/acquire.txt
 
 # 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each
 core-mismatch: all deps
 	@mkdir -p records
 	{ echo "make core-mismatch, schematic, at commit $$(git rev-parse --short HEAD)"; \
-	for corner in tt ss_cold ff_hot; do \
+	status=0; for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/kumux.toml stability --corner $$corner --samples 30 \
 			--out build/core_mismatch/$$corner && \
-		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability; \
-	done; } 2>&1 | tee records/core_mismatch.txt
+		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability \
+			|| status=1; \
+	done; exit $$status; } 2>&1 | tee records/core_mismatch.txt
 
 # each block's shortest bench at the crossings of the ranges
 CROSSINGS := fs_cold,sf_cold,ff_low,ff_rc_high,ss_rc_low

@@ -30,7 +30,8 @@ xload_sig force_sig vbn vss kumux_bus_load
 xload_ref force_ref vbn vss kumux_bus_load
 
 * buffers and bias, loops closed at the output pins
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vbp vdda vss kumux_core
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda
++ vdda vdda vss kumux_core
 
 * estimated wire load, 0.2 fF/um over 400 um each bus
 cwire_force_sig force_sig vss 80f

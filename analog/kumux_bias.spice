@@ -1,7 +1,7 @@
-.subckt kumux_bias iref en vbn vbp vdda vss
+.subckt kumux_bias iref en vbn vdda vss
 
 * enable inverter
-* minimum devices, it only drives the two clamp gates
+* minimum devices, it only drives the clamp gate
 XIP enb en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
@@ -11,14 +11,8 @@ XIN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.5
 XSI vbn en iref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMN vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* unit pmos diode
-* one unit nmos feeds 10 uA into the unit pmos, w/l 8/1, that every pmos mirror copies
-XMM vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-
 * power-down
-* small clamps, because they only hold the mirror gates at the rails asleep
+* small clamp, because it only holds the mirror gates at vss asleep
 XSN vbn enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XSP vbp en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends kumux_bias

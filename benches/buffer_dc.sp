@@ -7,7 +7,7 @@ vin in 0 0.5
 
 .include analog/kumux_buffer.spice
 .include analog/kumux_core.spice
-xcore in out out in2 out2 out2 iref en vbn vbp vdda 0 kumux_core
+xcore in out out in2 out2 out2 iref en vbn vdda vdda vdda 0 kumux_core
 vin2 in2 0 0.5
 
 .option reltol=1e-6 vntol=1e-9

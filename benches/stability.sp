@@ -15,7 +15,12 @@ cref sense_ref 0 1p
 
 .include analog/kumux_buffer.spice
 .include analog/kumux_core.spice
-xcore sense_sig fb_sig out_sig sense_ref out_ref out_ref iref en vbn vbp vdda 0 kumux_core
+xcore sense_sig fb_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda_out_sig vdda_out_ref 0
++ kumux_core
+
+* output stages on their own supplies, so iq is each pin's current at rest
+vout_sig vdda_out_sig 0 {vdd}
+vout_ref vdda_out_ref 0 {vdd}
 
 * loop broken at fb of the signal buffer
 vloop fb_sig out_sig dc 0 ac 1
@@ -23,19 +28,18 @@ vloop fb_sig out_sig dc 0 ac 1
 cls out_sig 0 {cload}
 clr out_ref 0 {cload}
 
-.save v(out_sig) v(fb_sig) v(out_ref) v(vdda) i(vdda)
-.save @m.xcore.xsig.xmn.msky130_fd_pr__nfet_01v8[id] @m.xcore.xref.xmn.msky130_fd_pr__nfet_01v8[id]
+.save v(out_sig) v(fb_sig) v(out_ref) v(vdda) i(vdda) i(vout_sig) i(vout_ref)
 
 .control
 set num_threads=1
 tran 1n 600n
-meas tran isig avg @m.xcore.xsig.xmn.msky130_fd_pr__nfet_01v8[id] from=500n to=600n
-meas tran iref_q avg @m.xcore.xref.xmn.msky130_fd_pr__nfet_01v8[id] from=500n to=600n
+meas tran isig avg i(vout_sig) from=500n to=600n
+meas tran iref_q avg i(vout_ref) from=500n to=600n
 meas tran idd avg i(vdda) from=500n to=600n
 meas tran vo avg v(out_sig) from=500n to=600n
-let iq_sig = isig*1e3
-let iq_ref = iref_q*1e3
-let p_mw = -idd*1e3*v(vdda)[0]
+let iq_sig = -isig*1e3
+let iq_ref = -iref_q*1e3
+let p_mw = -(idd+isig+iref_q)*1e3*v(vdda)[0]
 echo "iq_sig_ma = $&iq_sig"
 echo "iq_ref_ma = $&iq_ref"
 echo "power_mw = $&p_mw"

@@ -7,9 +7,9 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 
-.PHONY: all deps test pytest signoff frame buffer-dc acquire core-mismatch crossings clean
+.PHONY: all deps test pytest signoff frame layout-png buffer-dc acquire core-mismatch crossings clean
 
-all: sequencer
+all: sequencer layout
 
 include mk/*.mk
 
@@ -36,12 +36,17 @@ frame: all deps
 	signoff sim signoff/kumux.toml frame --corner tt
 	SIGNOFF_VDD=1.8 SIGNOFF_VDDD=1.8 $(PYTHON) -m measure.show_frame $(FRAME_RUN)/frame.raw build/frame_tt.png
 
+# the committed picture of the drawn core
+layout-png: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} scripts/layout_png.py \
+		build/layout/kumux_core.gds doc/kumux_core_layout.png
+
 # review runs kept in records/, failures too
 buffer-dc: all
 	@mkdir -p records
 	{ echo "make buffer-dc, schematic, at commit $$(git rev-parse --short HEAD)"; \
 	status=0; for corner in tt ss_cold; do \
-		signoff sim signoff/kumux.toml buffer_dc --corner $$corner || status=1; \
+		signoff sim signoff/kumux.toml buffer_dc --corner $$corner --schematic || status=1; \
 	done; exit $$status; } 2>&1 | tee records/buffer_dc.txt
 
 acquire: all
@@ -52,11 +57,11 @@ acquire: all
 	done; exit $$status; } 2>&1 | tee records/acquire.txt
 
 # 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each
-core-mismatch: all deps
+core-mismatch: all deps layout
 	@mkdir -p records
-	{ echo "make core-mismatch, schematic, at commit $$(git rev-parse --short HEAD)"; \
+	{ echo "make core-mismatch, extracted core, at commit $$(git rev-parse --short HEAD)"; \
 	status=0; for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/kumux.toml stability --corner $$corner --samples 30 \
+		signoff sim signoff/kumux_core.toml stability --corner $$corner --samples 30 \
 			--out build/core_mismatch/$$corner && \
 		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability \
 			|| status=1; \
@@ -68,7 +73,7 @@ CROSSINGS := fs_cold,sf_cold,ff_low,ff_rc_high,ss_rc_low
 crossings: all deps
 	@mkdir -p records
 	{ echo "make crossings, schematic, at commit $$(git rev-parse --short HEAD)"; \
-	signoff sim crossings/kumux_crossings.toml acquire buffer_dc stability overload \
+	signoff sim crossings/kumux_crossings.toml acquire buffer_dc stability overload powerdown \
 		--corner $(CROSSINGS) -j $(JOBS); } 2>&1 | tee records/crossings.txt
 
 clean:

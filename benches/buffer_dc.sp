@@ -5,8 +5,6 @@ ven en 0 {vdd}
 iref vdda iref 10u
 vin in 0 0.5
 
-.include analog/kumux_buffer.spice
-.include analog/kumux_core.spice
 xcore in out out in2 out2 out2 iref en vbn vdda vdda vdda 0 kumux_core
 vin2 in2 0 0.5
 

@@ -1,15 +1,15 @@
-kumux frame: alternating frame at 20 MHz, then re-read with 200 ns slots
+kumux frame: alternating frame at 20 MHz, then re-read with 75 ns slots
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
 * 20 MHz: edge n at 25 ns + 50 ns n; wake frame from edge 4, measured frame from edge 35
-* 200 ns: edge m at 3000 ns + 200 ns m; re-read from edge 1
-vclk_fast clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 57)
-vclk_slow clk_src clk_mid pulse(0 {vddd} 3000n 1n 1n 99n 200n 21)
+* 75 ns: edge m at 2800 ns + 75 ns m; re-read from edge 1
+vclk_fast clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 55)
+vclk_slow clk_src clk_mid pulse(0 {vddd} 2800n 1n 1n 36n 75n 21)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
 vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0
 + 1750n 0 1751n {vddd} 1800n {vddd} 1801n 0
-+ 3100n 0 3101n {vddd} 3300n {vddd} 3301n 0)
++ 2830n 0 2831n {vddd} 2900n {vddd} 2901n 0)
 vsleep sleep_src 0 0
 
 * range ends alternating, reference at the baseline
@@ -37,7 +37,7 @@ vsref src_ref low 0
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
 + v(xdut.sel15)
-.tran 1n 7050n 0 1n uic
+.tran 1n 4325n 0 1n uic
 .control
 run
 write frame.raw

@@ -1,12 +1,12 @@
-kumux inl: sixteen evenly spaced levels read at 20 MHz
+kumux inl: sixteen evenly spaced levels read at 20 MHz in the first frame after a wake
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
-* edge n at 25 ns + 50 ns n; wake frame from edge 4, measured frame from edge 35
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 55)
+* edge n at 25 ns + 50 ns n; the trigger captured at edge 4 wakes the circuit and the frame
+* read is that first frame, slots 0 to 15 from edge 17
+vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 34)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0
-+ 1750n 0 1751n {vddd} 1800n {vddd} 1801n 0)
+vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0)
 vsleep sleep_src 0 0
 
 * 0.9 to 1.3 V in fifteen equal steps
@@ -32,7 +32,7 @@ vsref src_ref 0 0.9
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
 + v(xdut.sel15)
-.tran 1n 2750n 0 1n uic
+.tran 1n 1700n 0 1n uic
 .control
 run
 write inl.raw

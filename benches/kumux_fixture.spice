@@ -1,7 +1,5 @@
 * whole circuit with its next stages; the deck drives clk_src, rst_src, trig_src,
 * sleep_src, src0 to src15 and src_ref
-.include analog/kumux_buffer.spice
-.include analog/kumux_core.spice
 .include build/sequencer/kumux_sequencer.spice
 .include analog/kumux.spice
 

@@ -1,18 +1,20 @@
-kumux overload: a dead strip at 0 V and a saturated shaper at vdd, read at 20 MHz
+kumux overload: a dead strip at 0 V, a saturated shaper at vdd and an input that fell in sleep
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
-* edge n at 25 ns + 50 ns n; trigger at edge 4 wakes the circuit, slots 0 to 15 from edge 17
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 34)
+* edge n at 25 ns + 50 ns n; channel 0 falls 200 ns before the trigger, which is captured at
+* edge 8 and wakes the circuit, so slot 0 of the wake frame starts at edge 21 and slot 8 at edge 29
+vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 30)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0)
-vsleep sleep_src 0 0
+vtrig trig_src 0 pwl(0 0 400n 0 401n {vddd} 450n {vddd} 451n 0)
+vsleep sleep_src 0 {vddd}
 
+* slot 0 holds the channel that fell in sleep and slot 1 one that stayed at 0.9 V;
 * slot 4 follows the dead strip and slot 2 the same step from a normal channel;
 * slot 8 follows the saturated shaper and slot 6 the same step from a normal channel
 vhigh high 0 1.3
 vlow low 0 0.9
-vs0 src0 low 0
+vs0 src0 0 pwl(0 1.3 225n 1.3 226n 0.9)
 vs1 src1 low 0
 vs2 src2 high 0
 vs3 src3 0 0
@@ -33,9 +35,8 @@ vsref src_ref low 0
 
 .save v(out_sig) v(out_ref) v(valid)
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
-+ v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
-+ v(xdut.sel15)
-.tran 1n 1700n 0 1n uic
++ v(xdut.sel8)
+.tran 1n 1520n 0 1n uic
 .control
 run
 write overload.raw

@@ -1,14 +1,14 @@
-kumux settle: falling then rising 0.4 V step between neighbouring channels, 300 ns slots
+kumux settle: falling then rising 0.4 V step between neighbouring channels, 200 ns slots
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
-* 20 MHz wake frame: edge n at 25 ns + 50 ns n, trigger at edge 4, frame over at edge 33
-* 300 ns slots: edge m at 1800 ns + 300 ns m, trigger at edge 1, slot 1 from edge 5, slot 2 from edge 6
-vclk_fast clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 35)
-vclk_slow clk_src clk_mid pulse(0 {vddd} 1800n 1n 1n 149n 300n 8)
+* the wake frame runs at 20 MHz (edge n at 25 ns + 50 ns n, trigger captured at edge 4) up to
+* slot 1 at edge 18, 925 ns; slot 0 is already settled through the lead-in, so only slots 1
+* and 2 are stretched to 200 ns, slot 2 starting at 1125 ns
+vclk_fast clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 18)
+vclk_slow clk_src clk_mid pulse(0 {vddd} 925n 1n 1n 99n 200n 3)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0
-+ 1950n 0 1951n {vddd} 2250n {vddd} 2251n 0)
+vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0)
 vsleep sleep_src 0 0
 
 vhigh high 0 1.3
@@ -32,7 +32,7 @@ vs15 src15 low 0
 vsref src_ref low 0
 
 .save v(out_sig) v(out_ref) v(valid) v(xdut.sel1) v(xdut.sel2)
-.tran 1n 3900n 0 1n uic
+.tran 1n 1350n 0 1n uic
 .control
 run
 write settle.raw

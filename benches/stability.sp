@@ -13,8 +13,6 @@ csig sense_sig 0 1p
 rref bus sense_ref 2k
 cref sense_ref 0 1p
 
-.include analog/kumux_buffer.spice
-.include analog/kumux_core.spice
 xcore sense_sig fb_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda_out_sig vdda_out_ref 0
 + kumux_core
 

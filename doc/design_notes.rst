@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first circuit was built, with its
-cause and the fix that was kept. Figures in the channel, buffer and sequencer
+Each entry is a design failure met while the circuit was built and drawn, with
+its cause and the fix that was kept. Figures in the channel, buffer and sequencer
 entries come from scratch benches of that block alone, which are not kept in
 the repository, run with ``signoff sim`` at the corner given (tt where none is
 given). The whole-circuit entries name the committed bench that showed them.
@@ -121,3 +121,53 @@ Wake bench stalled at power-up
    input without limit. The wake bench now starts with the supplies already
    up, and the bench reference loses its current as the pin nears vdda, as
    a real source does.
+
+First frame after a wake read low
+   In the frame bench the first frame after a wake read the channels held at
+   1.3 V up to 2.93 mV away from the awake frame of the same inputs (ff_hot),
+   and slot 0 1.53 mV (tt) and 1.14 mV (ss_cold) away. The sequencer raised
+   wake together with the hold, so the sleep ties opened and the channel sinks
+   started only after the sample switches had opened, and each follower drew
+   its gate charge (about 25 mV on 2 pF) from its hold capacitor instead of
+   from its input. A scratch run of two channels with their bus loads and the
+   bias block (tt) put the difference between a channel at 1.3 V and one at
+   0.9 V at 2.2 mV when the bias started at the hold, 0.08 mV when it started
+   50 ns earlier, and 0.002 mV when it started 250 ns earlier. wake now rises at
+   the edge that captures the trigger, one clock ahead of the hold, which stays
+   where it was, and the first selects rise one clock after the hold, as in an
+   awake frame. The frame bench of the schematic now reads every slot of the
+   wake frame within 0.88 mV (tt), 0.74 mV (ss_cold) and 1.13 mV (ff_hot) of
+   the awake frame. What is left comes from vbn, which the 10 uA reference
+   charges to only about 0.52 V of its 0.72 V in the 50 ns before the hold
+   (tt), so part of the followers' gate charge still moves after it. The
+   sleepmove read of a channel whose input fell during sleep dropped from
+   0.94 mV to under 0.001 mV (ff_hot) with the same change.
+
+Layout
+------
+
+Resistors lost their implant in the written GDS
+   The output stage's nulling resistors extracted as res_generic_po instead
+   of res_high_po, so LVS failed on the two resistors alone. Magic's GDS
+   output dropped the resistor marker layer (86/20) whenever the full DRC
+   style had been run before the write, which the layout driver did to count
+   errors. The driver now writes the GDS first and runs the DRC after it.
+
+PMOS mirror dummies that were not shorted
+   The interdigitated PMOS mirror of the error amplifier ends on d5 diffusion,
+   so a dummy finger sharing that diffusion would have had one side on d5 and
+   been compared as a real device. The two dummies have their own diffusion,
+   with gate, source and drain on vdda, and LVS drops them.
+
+Cells drawn twice in one session
+   Sourcing a block script a second time in the same Magic session (the core
+   sources the buffer and the bias, the buffer the amplifier and the output
+   stage) drew every device again on top of the first, which gave 9 devices
+   instead of 5 in the bias cell. Each block script now returns at once when
+   its pin table already exists.
+
+Generated devices placed by their bounding box
+   ``magic::gencell`` places a new instance by the corner of its bounding box,
+   not by the device origin, so wires drawn to computed terminal positions
+   missed them. The block scripts put each generated cell back at its own
+   origin with ``getcell``.

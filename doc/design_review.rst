@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second set of
-cases was worked through it later. Each finding below was checked against the
-circuit with the bench or run named beside it. Runs are ``signoff sim
-signoff/kumux.toml BENCH --corner CORNER`` on the schematic unless the entry
-says otherwise. The CI run of commit 50a69a1 ran every bench that has a row
-(frame, settle, stability, wake, inl, offset, powerdown, feedthrough, overload
-and sleepmove) at its corners, and each row was met. The benches buffer_dc and
-acquire have no row and run only through their make targets.
+The plan was reviewed before any circuit was designed, a second set of cases
+was worked through it later, and the first whole circuit was reviewed once it
+ran. Each finding below was checked against the circuit with the bench or run
+named beside it. Runs are ``signoff sim signoff/kumux.toml BENCH --corner
+CORNER`` unless the entry says otherwise. Since the core was drawn, every
+whole-circuit bench of signoff/kumux.toml simulates kumux_core from its Magic
+extraction (the run folder's cells.spice opens the core with "kumux_core,
+extracted by Magic"). The benches buffer_dc and acquire have no row and run
+only through their make targets, buffer_dc on the schematic.
 
 First review
 ------------
@@ -61,11 +62,11 @@ First review
        spread at 30 dB of gain.
      - Error amplifiers near 20 dB, output level set by a replica of the
        output device.
-     - Bench offset prints iq_sig_ma and iq_ref_ma beside sigma_mv in every
-       mismatch sample. ``make core-mismatch`` (30 samples at each corner,
-       ``records/core_mismatch.txt``) gives Iq from 1.12 mA (ss_cold) to
-       1.85 mA (ff_hot). The corner shift of the mean plus 3 sigma reaches
-       31.8 % at ss_cold, inside the 35 % allowance, so no Iq servo is built.
+     - Bench stability on the core alone prints Iq as the current of the
+       output stage's own supply pin (rows buffer_iq in signoff/kumux.toml
+       and core_iq in signoff/kumux_core.toml, 0.975 to 2.025 mA). ``make
+       core-mismatch`` runs it on 30 mismatch samples of the extracted core at
+       each corner (``records/core_mismatch.txt``), as described in DR11.
    * - DR5
      - major
      - Slot 0 after wake starts from an undriven sense bus, from the wrong
@@ -111,7 +112,7 @@ Second review
      - Channel block run: a tied channel whose input fell from 1.3 V to 0.9 V
        200 ns before the hold reads within 0.1 uV of one that stayed at
        0.9 V, against 4.3 to 6.1 mV without the tie. Whole circuit: bench
-       sleepmove (row sleep_input_move, 2 mV at most) reads such a channel in
+       overload (row sleep_input_move, 2 mV at most) reads such a channel in
        slot 0 of the first frame after wake beside a neighbour that stayed at
        0.9 V.
    * - 2
@@ -124,16 +125,99 @@ Second review
    * - 3
      - wake_ns can pass while the first sample the ADC takes is still off.
      - Held. The wake bench compares the sample taken 35 ns into slot 0 with
-       the settled read of the same slot, and fails above 2 mV.
+       the awake read of the same slot (DR8), and fails above 2 mV.
      - Bench wake.
    * - 4
      - No run holds settling and phase margin on extracted buffers.
-     - Held. The core is not drawn yet.
-     - Pending (drawn_core).
+     - Held. The core is drawn, and signoff simulates its extraction.
+     - Rows settling and phase_margin of signoff/kumux.toml, and
+       core_phase_margin of signoff/kumux_core.toml.
    * - 5
      - The NMOS output device cannot meet 0.1 V Vdsat, gm/Id near 8 and the
        Iq spread together.
      - Held in part. The NMOS is sized for headroom (W 600, gm/Id near 20),
        and the Iq spread of 30 mismatch samples at each corner stays inside
        the 35 % allowance, so the servo was not needed.
-     - Bench offset (Iq in each sample) and ``make core-mismatch``.
+     - Bench stability (Iq from the output stage's pin) and ``make
+       core-mismatch``.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR8
+     - major
+     - The first frame after a wake read up to 2.93 mV (ff_hot) away from the
+       awake frame of the same inputs, and the wake bench compared slot 0 with
+       its own later value, so it could not see it.
+     - wake rises at the edge that captures the trigger, one clock before the
+       hold, and the first selects one clock after the hold, as in an awake
+       frame (design notes, first frame after a wake). The hold latency is
+       unchanged.
+     - Bench frame prints wake_frame_error_mv, the largest difference of any
+       slot between the wake frame and the awake frame, with a row of the
+       project's own (wake_frame, 2 mV at most) at every corner. Bench wake
+       takes wake_ns against the awake read of slot 0 in the same deck and
+       fails when the first sample lies more than 2 mV from it, which
+       tests/test_readout.py checks with a first sample 3 mV off.
+   * - DR9
+     - minor
+     - The vbp branch of the bias block drew 10 uA that no device used.
+     - Branch and port removed.
+     - LVS of the drawn core, and the active power figure of bench frame.
+   * - DR10
+     - minor
+     - Hold feedthrough reads -112.04 dB at every corner, which is the
+       measurement's 1 uV floor.
+     - Not fixed yet. Bench feedthrough now compares the stepped channel with
+       a quiet twin in the same frame, but keeps the floor.
+     - Bench feedthrough. Open with the datasheet work.
+   * - DR11
+     - blocker
+     - Benches read device currents by name, which extraction renumbers, so Iq
+       would read 0 without an error.
+     - Each buffer's output stage has its own supply pin (vdda_out_sig,
+       vdda_out_ref), joined to vdda at the top level. Bench stability reads
+       Iq as that pin's current, and bench offset no longer reads Iq. Rows of
+       the project's own hold Iq within 35 % of 1.5 mA, so a zero fails.
+       ``make buffer-dc`` runs with ``--schematic``.
+     - Bench stability on the extracted core (signoff/kumux_core.toml, rows
+       core_phase_margin and core_iq), and ``make core-mismatch`` on the
+       extracted core.
+   * - DR12
+     - major
+     - Planted circuit faults aimed at rows that could not fail.
+     - fault_circuit patches the schematic and the layout script alike (the
+       nulling resistors led to vss) and fails core_phase_margin; LVS still
+       matches. fault_layout wires one input-pair unit to the wrong gate
+       track and fails LVS. fault_circuit_model is not built yet.
+     - signoff's faults check of signoff/kumux_core.toml.
+   * - DR13
+     - major
+     - A straight-line model has an INL of exactly 0.
+     - Not built yet (model).
+     - Pending with the model.
+   * - DR14
+     - major
+     - Make-before-break is invisible in Icarus and the stock flow removes the
+       delay gates.
+     - Not built yet (sequencer flow).
+     - Pending with the sequencer flow.
+   * - DR15
+     - major
+     - A clean-clone CI run took 36 min 50 s on 8 cores and 275 CPU minutes.
+     - Benches settle and offset read the first frame after the wake instead
+       of a second frame, the frame bench re-reads with 75 ns slots, the
+       feedthrough bench reads a quiet twin in one run instead of two, the
+       overload and sleep-move cases share one deck that stops after slot 8,
+       and the wake bench's second run stops after slot 0. No row, corner or
+       mismatch sample was dropped.
+     - The CI time of a clean clone, stated in the README.

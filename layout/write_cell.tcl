@@ -10,13 +10,16 @@ if {[catch {source layout/$cell.tcl} message]} {
 }
 
 load $cell
+
+# the gds goes out before the full drc run, because after it magic's gds output drops the
+# res_high_po marker layer and the resistors extract as generic poly
+gds write build/layout/$cell.gds
+puts "layout $cell: wrote build/layout/$cell.gds"
+
 select top cell
 drc style drc(full)
 drc check
 drc catchup
 set errors [drc list count total]
 puts "layout $cell: $errors magic drc errors"
-
-gds write build/layout/$cell.gds
-puts "layout $cell: wrote build/layout/$cell.gds"
 quit -noprompt

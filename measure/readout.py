@@ -36,8 +36,8 @@ def logic_edges(plot, vector, edge="rise"):
     return edges[edges > RESET_RELEASE]
 
 
-def slot_starts(plot, frame):
-    """Start of each slot of the given frame (0 is the first frame in the record).
+def slot_starts(plot, frame, count=SLOTS):
+    """Start of the first count slots of the given frame (0 is the first frame in the record).
 
     Slot 0 starts when valid rises, since sel0 is already on through the
     lead-in. Every later slot starts at its own select edge.
@@ -50,7 +50,7 @@ def slot_starts(plot, frame):
     falls = falls[falls > start]
     stop = falls[0] if falls.size else np.inf
     starts = [start]
-    for k in range(1, SLOTS):
+    for k in range(1, count):
         edges = logic_edges(plot, f"v(xdut.sel{k})")
         inside = edges[(edges > start) & (edges < stop)]
         if inside.size == 0:
@@ -63,9 +63,9 @@ def differential(plot):
     return plot["v(out_sig)"] - plot["v(out_ref)"]
 
 
-def read_frame(plot, frame, delay=SAMPLE_DELAY):
-    """out_sig - out_ref at a fixed delay into every slot of one frame."""
-    starts = slot_starts(plot, frame)
+def read_frame(plot, frame, delay=SAMPLE_DELAY, count=SLOTS):
+    """out_sig - out_ref at a fixed delay into the first count slots of one frame."""
+    starts = slot_starts(plot, frame, count)
     return waveform.sample(plot["time"], differential(plot), starts + delay)
 
 

@@ -12,14 +12,14 @@ def figures(plot):
     t = plot["time"]
     diff = readout.differential(plot)
     valid = readout.logic_edges(plot, "v(valid)")
-    if len(valid) < 2:
-        raise waveform.MeasureError("the 300 ns frame never started")
+    if len(valid) < 1:
+        raise waveform.MeasureError("the frame never started")
     times = []
     for slot in (1, 2):
         edges = readout.logic_edges(plot, f"v(xdut.sel{slot})")
-        edges = edges[edges > valid[1]]
+        edges = edges[edges > valid[0]]
         if edges.size == 0:
-            raise waveform.MeasureError(f"sel{slot} never rose in the 300 ns frame")
+            raise waveform.MeasureError(f"sel{slot} never rose in the frame")
         start = edges[0]
         ends = readout.logic_edges(plot, f"v(xdut.sel{slot})", "fall")
         ends = ends[ends > start]

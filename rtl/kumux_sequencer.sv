@@ -89,15 +89,9 @@ module kumux_sequencer #(
                     if (trig_held) begin
                         state    <= LEAD_IN;
                         hold_reg <= 1'b1;
-                        if (wake_reg) begin
-                            lead_count <= COUNT_BITS'(1);
-                        end else begin
-                            // drive the buses while the buffers start
-                            lead_count     <= COUNT_BITS'(WAKE_CYCLES - 1);
-                            wake_reg       <= 1'b1;
-                            sel_ref_reg    <= 1'b1;
-                            slot_select[0] <= 1'b1;
-                        end
+                        wake_reg <= 1'b1;
+                        if (wake_reg) lead_count <= COUNT_BITS'(1);
+                        else          lead_count <= COUNT_BITS'(WAKE_CYCLES - 1);
                     end
                 end
 
@@ -162,9 +156,26 @@ module kumux_sequencer #(
         .X(smp)
     );
 
+    // early wake
+    // wake rises at the capturing edge, a clock ahead of the hold, so the followers are
+    // biased and the sleep ties open while the hold capacitors still track, and a wake
+    // frame holds the same charge as an awake one. trig_held bridges the capturing flop's
+    // fall and wake_reg's rise at the hold edge, so the or has no glitch. asleep_seen lags
+    // wake_reg by a clock, so a trigger ignored in the last slot cannot raise wake after
+    // the frame.
+    logic asleep_seen;
+    logic wake_early;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) asleep_seen <= 1'b1;
+        else               asleep_seen <= !wake_reg;
+    end
+
+    assign wake_early = wake_reg | (asleep_seen & (trig_seen | trig_held));
+
     (* keep *)
     sky130_fd_sc_hd__buf_4 wake_driver (
-        .A(wake_reg),
+        .A(wake_early),
         .X(wake)
     );
 

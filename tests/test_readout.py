@@ -62,15 +62,21 @@ def test_power_up_glitch_is_not_a_frame():
         readout.slot_starts(plot, 1)
 
 
-def wake_plot(first_error):
+def wake_plot(first_error, offset=0.0):
+    """A wake frame whose slot 0 heads for final + offset, then slot 0 of an awake frame at final."""
     t = np.arange(0, 2e-6, 0.1e-9)
-    trig_time, slot0 = 200e-9, 875e-9
+    trig_time, slot0, awake_slot0 = 200e-9, 875e-9, 1925e-9
     final = 0.39
-    # the output approaches its final value slowly enough to leave first_error at the first sample
-    tau = (slot0 + 35e-9 - trig_time) / np.log(final / first_error)
-    out = np.where(t < trig_time, 0.0, final * (1 - np.exp(-(t - trig_time) / tau)))
-    data = {"time": t, "v(trig)": pulse(t, trig_time, trig_time + PERIOD),
-            "v(valid)": pulse(t, slot0, 2e-6), "v(out_sig)": out, "v(out_ref)": np.zeros_like(t)}
+    target = final + offset
+    # the output approaches its level slowly enough to leave first_error at the first sample
+    tau = (slot0 + 35e-9 - trig_time) / np.log(target / first_error)
+    out = np.where(t < trig_time, 0.0, target * (1 - np.exp(-(t - trig_time) / tau)))
+    out[t >= slot0 + PERIOD] = 0.1
+    out[t >= awake_slot0] = final
+    valid = pulse(t, slot0, slot0 + 16 * PERIOD) + pulse(t, awake_slot0, 2e-6)
+    data = {"time": t, "v(trig)": pulse(t, trig_time, trig_time + PERIOD), "v(valid)": valid,
+            "v(xdut.sel1)": pulse(t, slot0 + PERIOD, slot0 + 2 * PERIOD),
+            "v(out_sig)": out, "v(out_ref)": np.zeros_like(t)}
     return raw.Plot("test", "tran", list(data), data)
 
 
@@ -84,3 +90,10 @@ def test_wake_passes_a_settled_first_sample():
 def test_wake_fails_an_unsettled_first_sample():
     with pytest.raises(waveform.MeasureError):
         wake.figures(wake_plot(0.5e-3), wake_plot(6e-3))
+
+
+def test_wake_fails_a_settled_first_sample_3mv_from_the_awake_read():
+    with pytest.raises(waveform.MeasureError, match="awake read"):
+        wake.figures(wake_plot(1e-6, offset=3e-3), wake_plot(0.2e-3))
+    with pytest.raises(waveform.MeasureError, match="awake read"):
+        wake.figures(wake_plot(0.2e-3), wake_plot(1e-6, offset=-3e-3))

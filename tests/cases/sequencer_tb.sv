@@ -113,7 +113,7 @@ module sequencer_tb;
         int stop;
         logic [15:0] want_sel;
 
-        select_start = asleep ? 1 : 2;
+        select_start = 2;
         start = asleep ? 1 + WAKE : 3;
         stop  = start + 16;
 
@@ -122,7 +122,7 @@ module sequencer_tb;
         sleep = sleep_at_end;
         next_edge();
         trig = 1'b0;
-        expect_idle(!asleep);
+        expect_idle(1'b1);
 
         for (int n = 1; n <= stop + 2; n++) begin
             if (busy_trig_slot >= 0 && n == start + busy_trig_slot) begin

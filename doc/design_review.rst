@@ -43,8 +43,12 @@ First review
      - The frame registers' clock is gated with sky130_fd_sc_hd__dlclkp
        while asleep.
      - Bench powerdown at ff_hot, row powerdown_current: 1.87 uA in the CI
-       run of commit 50a69a1. The sequencer alone drew 1.73 uA from vddd
-       asleep at ff_hot in a scratch run of its gate netlist.
+       run of commit 50a69a1, 2.25 uA once the sequencer gained the flop that
+       raises wake early (DR8; ``signoff sim`` at ff_hot on the schematic).
+       The sequencer alone drew 1.73 uA from vddd asleep at ff_hot in a
+       scratch run of its gate netlist. ``make crossings``
+       (``records/crossings.txt``) runs the bench at the five crossings:
+       0.95 to 2.21 uA.
    * - DR3
      - blocker
      - Phase margin at 20 pF falls to 44 to 52 degrees at ff_hot at the

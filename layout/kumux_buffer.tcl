@@ -1,41 +1,14 @@
 # a second source would place every instance twice, so a drawn cell is left as it is
 if {[info exists ::kumux_pins(kumux_buffer)]} return
 
-set kumux_buffer_directory [file dirname [info script]]
-foreach kumux_buffer_cell {kumux_error_amp kumux_output_stage} {
-    if {[cellname list exists $kumux_buffer_cell] == 0} {
-        source [file join $kumux_buffer_directory $kumux_buffer_cell.tcl]
-    }
-    if {![info exists ::kumux_pins($kumux_buffer_cell)]} {
-        error "kumux_buffer: $kumux_buffer_cell is loaded but its pins are unknown"
-    }
-}
+source [file join [file dirname [info script]] kumux_draw.tcl]
+
+kumux_require kumux_buffer {kumux_error_amp kumux_output_stage}
 
 load kumux_buffer -silent
 set kumux_buffer_units [units]
 units microns
 select clear
-
-proc kumux_buffer_rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc kumux_buffer_via {x y} {
-    kumux_buffer_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_buffer_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_buffer_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc kumux_buffer_size {cell} {
-    set parent [cellname list self]
-    load $cell
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    load $parent
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
 
 proc kumux_buffer_place {cell name x y} {
     box $x $y $x $y
@@ -54,13 +27,13 @@ proc kumux_buffer_pin {cell pin x y} {
 proc kumux_buffer_drop {rect track} {
     lassign $rect layer x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
-    kumux_buffer_rect metal2 $x1 [expr {min($y1, $track - 0.3)}] $x2 [expr {max($y2, $track + 0.3)}]
-    kumux_buffer_via $x $track
+    kumux_rect metal2 $x1 [expr {min($y1, $track - 0.3)}] $x2 [expr {max($y2, $track + 0.3)}]
+    kumux_via1 $x $track
     return $x
 }
 
-lassign [kumux_buffer_size kumux_output_stage] kumux_buffer_stage_width kumux_buffer_stage_height
-lassign [kumux_buffer_size kumux_error_amp] kumux_buffer_amp_width kumux_buffer_amp_height
+lassign [kumux_cell_size kumux_output_stage] kumux_buffer_stage_width kumux_buffer_stage_height
+lassign [kumux_cell_size kumux_error_amp] kumux_buffer_amp_width kumux_buffer_amp_height
 
 # placement, vss strap room on the west and a routing channel over the output stage
 set kumux_buffer_stage_x 5.0
@@ -96,14 +69,14 @@ set kumux_buffer_xs {}
 foreach kumux_buffer_shape [list $kumux_buffer_stage(gn) $kumux_buffer_en(out)] {
     lappend kumux_buffer_xs [kumux_buffer_drop $kumux_buffer_shape $kumux_buffer_low_track]
 }
-kumux_buffer_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_low_track - 0.3}] \
+kumux_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_low_track - 0.3}] \
     [expr {[lindex $kumux_buffer_xs 1] + 0.5}] [expr {$kumux_buffer_low_track + 0.3}]
 
 set kumux_buffer_xs {}
 foreach kumux_buffer_shape [list $kumux_buffer_stage(gp) $kumux_buffer_ep(out)] {
     lappend kumux_buffer_xs [kumux_buffer_drop $kumux_buffer_shape $kumux_buffer_low_track]
 }
-kumux_buffer_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_low_track - 0.3}] \
+kumux_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_low_track - 0.3}] \
     [expr {[lindex $kumux_buffer_xs 1] + 0.5}] [expr {$kumux_buffer_low_track + 0.3}]
 
 set kumux_buffer_xs {}
@@ -111,7 +84,7 @@ foreach kumux_buffer_shape [list $kumux_buffer_stage(pb) $kumux_buffer_en(bias) 
     lappend kumux_buffer_xs [kumux_buffer_drop $kumux_buffer_shape $kumux_buffer_high_track]
 }
 set kumux_buffer_xs [lsort -real $kumux_buffer_xs]
-kumux_buffer_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_high_track - 0.3}] \
+kumux_rect metal1 [expr {[lindex $kumux_buffer_xs 0] - 0.5}] [expr {$kumux_buffer_high_track - 0.3}] \
     [expr {[lindex $kumux_buffer_xs end] + 0.5}] [expr {$kumux_buffer_high_track + 0.3}]
 
 # in and fb, tapped halfway between the amplifiers
@@ -119,7 +92,7 @@ set kumux_buffer_pins [dict create]
 foreach {kumux_buffer_name kumux_buffer_track} [list in $kumux_buffer_in_track fb $kumux_buffer_fb_track] {
     set kumux_buffer_west [kumux_buffer_drop $kumux_buffer_en($kumux_buffer_name) $kumux_buffer_track]
     set kumux_buffer_east [kumux_buffer_drop $kumux_buffer_ep($kumux_buffer_name) $kumux_buffer_track]
-    kumux_buffer_rect metal1 [expr {$kumux_buffer_west - 0.5}] [expr {$kumux_buffer_track - 0.3}] \
+    kumux_rect metal1 [expr {$kumux_buffer_west - 0.5}] [expr {$kumux_buffer_track - 0.3}] \
         [expr {$kumux_buffer_east + 0.5}] [expr {$kumux_buffer_track + 0.3}]
     set kumux_buffer_x [expr {($kumux_buffer_west + $kumux_buffer_east) / 2.0}]
     kumux_buffer_drop [list metal2 [expr {$kumux_buffer_x - 0.5}] [expr {$kumux_buffer_height - 1.0}] \
@@ -130,17 +103,17 @@ foreach {kumux_buffer_name kumux_buffer_track} [list in $kumux_buffer_in_track f
 
 # vss: west strap from the output stage strap up to the amplifier straps
 set kumux_buffer_vss_top [lindex $kumux_buffer_en(vss) 4]
-kumux_buffer_rect metal1 0 0 4.0 $kumux_buffer_vss_top
-kumux_buffer_rect metal1 0 [lindex $kumux_buffer_en(vss) 2] [lindex $kumux_buffer_en(vss) 1] $kumux_buffer_vss_top
-kumux_buffer_rect metal1 [lindex $kumux_buffer_en(vss) 3] [lindex $kumux_buffer_en(vss) 2] \
+kumux_rect metal1 0 0 4.0 $kumux_buffer_vss_top
+kumux_rect metal1 0 [lindex $kumux_buffer_en(vss) 2] [lindex $kumux_buffer_en(vss) 1] $kumux_buffer_vss_top
+kumux_rect metal1 [lindex $kumux_buffer_en(vss) 3] [lindex $kumux_buffer_en(vss) 2] \
     [lindex $kumux_buffer_ep(vss) 1] [lindex $kumux_buffer_ep(vss) 4]
 
 # vdda: east strap from the output stage strap up to the amplifier straps
 set kumux_buffer_vdda_bottom [lindex $kumux_buffer_stage(vdda) 2]
 set kumux_buffer_vdda_top [lindex $kumux_buffer_ep(vdda) 4]
-kumux_buffer_rect metal1 [expr {$kumux_buffer_width - 4.0}] $kumux_buffer_vdda_bottom \
+kumux_rect metal1 [expr {$kumux_buffer_width - 4.0}] $kumux_buffer_vdda_bottom \
     $kumux_buffer_width $kumux_buffer_vdda_top
-kumux_buffer_rect metal1 [lindex $kumux_buffer_en(vdda) 3] [lindex $kumux_buffer_en(vdda) 2] \
+kumux_rect metal1 [lindex $kumux_buffer_en(vdda) 3] [lindex $kumux_buffer_en(vdda) 2] \
     $kumux_buffer_width $kumux_buffer_vdda_top
 
 # pins
@@ -152,7 +125,7 @@ dict set kumux_buffer_pins vdda [list metal1 [expr {$kumux_buffer_width - 4.0}] 
     $kumux_buffer_width $kumux_buffer_vdda_top]
 dict set kumux_buffer_pins vss [list metal1 0 0 $kumux_buffer_width [lindex $kumux_buffer_stage(vss) 4]]
 dict for {kumux_buffer_name kumux_buffer_shape} $kumux_buffer_pins {
-    kumux_buffer_rect {*}$kumux_buffer_shape
+    kumux_rect {*}$kumux_buffer_shape
     label $kumux_buffer_name center [lindex $kumux_buffer_shape 0]
 }
 

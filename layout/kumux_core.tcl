@@ -1,41 +1,14 @@
 # a second source would place every instance twice, so a drawn cell is left as it is
 if {[info exists ::kumux_pins(kumux_core)]} return
 
-set kumux_core_directory [file dirname [info script]]
-foreach kumux_core_cell {kumux_buffer kumux_bias} {
-    if {[cellname list exists $kumux_core_cell] == 0} {
-        source [file join $kumux_core_directory $kumux_core_cell.tcl]
-    }
-    if {![info exists ::kumux_pins($kumux_core_cell)]} {
-        error "kumux_core: $kumux_core_cell is loaded but its pins are unknown"
-    }
-}
+source [file join [file dirname [info script]] kumux_draw.tcl]
+
+kumux_require kumux_core {kumux_buffer kumux_bias}
 
 load kumux_core -silent
 set kumux_core_units [units]
 units microns
 select clear
-
-proc kumux_core_rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc kumux_core_via {x y} {
-    kumux_core_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_core_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_core_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc kumux_core_size {cell} {
-    set parent [cellname list self]
-    load $cell
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    load $parent
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
 
 # the instance's own origin goes on (x, y); flipped left to right, that origin is its
 # lower-right corner
@@ -55,8 +28,8 @@ proc kumux_core_pin {cell pin x y {mirror {}}} {
     return [list $layer [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
 }
 
-lassign [kumux_core_size kumux_buffer] kumux_core_buffer_width kumux_core_buffer_height
-lassign [kumux_core_size kumux_bias] kumux_core_bias_width kumux_core_bias_height
+lassign [kumux_cell_size kumux_buffer] kumux_core_buffer_width kumux_core_buffer_height
+lassign [kumux_cell_size kumux_bias] kumux_core_bias_width kumux_core_bias_height
 
 # bias slice between the buffers, with its vbn bus level with theirs
 set kumux_core_gap 5.0
@@ -86,8 +59,8 @@ foreach kumux_core_name {iref vbn en vdda vss} {
 
 # vbn straight across each gap, en with a jog on metal2 that mirrors on the east
 lassign [lrange $kumux_core_bias(vbn) 1 end] kumux_core_west kumux_core_low kumux_core_east kumux_core_high
-kumux_core_rect metal2 [lindex $kumux_core_sig(vbn) 1] $kumux_core_low [expr {$kumux_core_west + 1.0}] $kumux_core_high
-kumux_core_rect metal2 [expr {$kumux_core_east - 1.0}] $kumux_core_low [lindex $kumux_core_ref(vbn) 3] $kumux_core_high
+kumux_rect metal2 [lindex $kumux_core_sig(vbn) 1] $kumux_core_low [expr {$kumux_core_west + 1.0}] $kumux_core_high
+kumux_rect metal2 [expr {$kumux_core_east - 1.0}] $kumux_core_low [lindex $kumux_core_ref(vbn) 3] $kumux_core_high
 set kumux_core_vbn_y [kumux_core_middle $kumux_core_bias(vbn)]
 
 set kumux_core_jog_west [expr {$kumux_core_buffer_width + 1.5}]
@@ -95,40 +68,40 @@ set kumux_core_jog_east [expr {$kumux_core_ref_x - 1.5}]
 lassign [lrange $kumux_core_bias(en) 1 end] kumux_core_west kumux_core_low kumux_core_east kumux_core_high
 set kumux_core_buffer_low [lindex $kumux_core_sig(en) 2]
 set kumux_core_buffer_high [lindex $kumux_core_sig(en) 4]
-kumux_core_rect metal2 [expr {$kumux_core_jog_west - 0.5}] $kumux_core_low [expr {$kumux_core_west + 1.0}] $kumux_core_high
-kumux_core_rect metal2 [lindex $kumux_core_sig(en) 1] $kumux_core_buffer_low \
+kumux_rect metal2 [expr {$kumux_core_jog_west - 0.5}] $kumux_core_low [expr {$kumux_core_west + 1.0}] $kumux_core_high
+kumux_rect metal2 [lindex $kumux_core_sig(en) 1] $kumux_core_buffer_low \
     [expr {$kumux_core_jog_west + 0.5}] $kumux_core_buffer_high
-kumux_core_rect metal2 [expr {$kumux_core_east - 1.0}] $kumux_core_low [expr {$kumux_core_jog_east + 0.5}] $kumux_core_high
-kumux_core_rect metal2 [expr {$kumux_core_jog_east - 0.5}] $kumux_core_buffer_low \
+kumux_rect metal2 [expr {$kumux_core_east - 1.0}] $kumux_core_low [expr {$kumux_core_jog_east + 0.5}] $kumux_core_high
+kumux_rect metal2 [expr {$kumux_core_jog_east - 0.5}] $kumux_core_buffer_low \
     [lindex $kumux_core_ref(en) 3] $kumux_core_buffer_high
-kumux_core_rect metal2 [expr {$kumux_core_jog_east - 0.5}] $kumux_core_low \
+kumux_rect metal2 [expr {$kumux_core_jog_east - 0.5}] $kumux_core_low \
     [expr {$kumux_core_jog_east + 0.5}] $kumux_core_buffer_high
 
 # en, vbn and iref up to the channel side; vbn climbs over the en jog on metal1
-kumux_core_rect metal2 [expr {$kumux_core_jog_west - 0.5}] $kumux_core_low \
+kumux_rect metal2 [expr {$kumux_core_jog_west - 0.5}] $kumux_core_low \
     [expr {$kumux_core_jog_west + 0.5}] $kumux_core_height
 set kumux_core_vbn_x [expr {$kumux_core_jog_west + 2.0}]
 set kumux_core_vbn_turn [expr {$kumux_core_buffer_high + 1.5}]
-kumux_core_rect metal1 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_vbn_y - 0.5}] \
+kumux_rect metal1 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_vbn_y - 0.5}] \
     [expr {$kumux_core_vbn_x + 0.5}] [expr {$kumux_core_vbn_turn + 0.5}]
-kumux_core_via $kumux_core_vbn_x $kumux_core_vbn_y
-kumux_core_via $kumux_core_vbn_x $kumux_core_vbn_turn
-kumux_core_rect metal2 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_vbn_turn - 0.5}] \
+kumux_via1 $kumux_core_vbn_x $kumux_core_vbn_y
+kumux_via1 $kumux_core_vbn_x $kumux_core_vbn_turn
+kumux_rect metal2 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_vbn_turn - 0.5}] \
     [expr {$kumux_core_vbn_x + 0.5}] $kumux_core_height
-kumux_core_rect metal2 {*}[lrange $kumux_core_bias(iref) 1 3] $kumux_core_height
+kumux_rect metal2 {*}[lrange $kumux_core_bias(iref) 1 3] $kumux_core_height
 
 # vss: the buffers' south straps joined across the gaps, and the bias column below the slice
-kumux_core_rect metal1 0 [lindex $kumux_core_sig(vss) 2] $kumux_core_width [lindex $kumux_core_sig(vss) 4]
-kumux_core_rect metal1 $kumux_core_bias_x 0 [lindex $kumux_core_bias(vss) 3] [lindex $kumux_core_bias(vss) 4]
+kumux_rect metal1 0 [lindex $kumux_core_sig(vss) 2] $kumux_core_width [lindex $kumux_core_sig(vss) 4]
+kumux_rect metal1 $kumux_core_bias_x 0 [lindex $kumux_core_bias(vss) 3] [lindex $kumux_core_bias(vss) 4]
 
 # vdda: one block between the buffers' east straps, up to the north edge, and the
 # bias column above the slice
 set kumux_core_vdda_bottom [lindex $kumux_core_sig(vdda) 2]
-kumux_core_rect metal1 [lindex $kumux_core_sig(vdda) 1] $kumux_core_vdda_bottom \
+kumux_rect metal1 [lindex $kumux_core_sig(vdda) 1] $kumux_core_vdda_bottom \
     [lindex $kumux_core_ref(vdda) 3] [lindex $kumux_core_sig(vdda) 4]
-kumux_core_rect metal1 [lindex $kumux_core_sig(vdda) 3] $kumux_core_vdda_bottom \
+kumux_rect metal1 [lindex $kumux_core_sig(vdda) 3] $kumux_core_vdda_bottom \
     [lindex $kumux_core_ref(vdda) 1] $kumux_core_height
-kumux_core_rect metal1 $kumux_core_bias_x [lindex $kumux_core_bias(vdda) 2] \
+kumux_rect metal1 $kumux_core_bias_x [lindex $kumux_core_bias(vdda) 2] \
     [lindex $kumux_core_bias(vdda) 3] $kumux_core_vdda_bottom
 
 # pins
@@ -151,7 +124,7 @@ set kumux_core_pins [dict create \
     vdda_out_ref $kumux_core_ref(vdda_out) \
     vss [list metal1 0 [lindex $kumux_core_sig(vss) 2] $kumux_core_width [lindex $kumux_core_sig(vss) 4]]]
 dict for {kumux_core_name kumux_core_shape} $kumux_core_pins {
-    kumux_core_rect {*}$kumux_core_shape
+    kumux_rect {*}$kumux_core_shape
     label $kumux_core_name center [lindex $kumux_core_shape 0]
 }
 

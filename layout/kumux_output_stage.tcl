@@ -1,48 +1,25 @@
 # a second source in the same session would draw the cell again
 if {[info exists ::kumux_pins(kumux_output_stage)]} return
 
+source [file join [file dirname [info script]] kumux_draw.tcl]
+
 load kumux_output_stage -silent
 set kumux_output_stage_units [units]
 units microns
 select clear
 
-proc kumux_output_stage_rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc kumux_output_stage_via {x y} {
-    kumux_output_stage_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_output_stage_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    kumux_output_stage_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # a cut array over an area, with both metals grown around it
 proc kumux_output_stage_array {cut lower upper x1 y1 x2 y2} {
-    kumux_output_stage_rect $lower [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    kumux_output_stage_rect $upper [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    kumux_output_stage_rect $cut $x1 $y1 $x2 $y2
-}
-
-# gencell places its instance by the bounding box, so the instance is put
-# back with the device origin on the given point
-proc kumux_output_stage_place {name type x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type ${name}_generated {*}$args
-    set cell [instance list celldef ${name}_generated]
-    select cell ${name}_generated
-    delete
-    box $x $y $x $y
-    getcell $cell child 0 0
-    identify $name
-    select clear
+    kumux_rect $lower [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    kumux_rect $upper [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    kumux_rect $cut $x1 $y1 $x2 $y2
 }
 
 # transistor geometry as the kit generator draws it, relative to the origin
 proc kumux_output_stage_mos {name type x y w l nf topc botc args} {
     global kumux_output_stage_geometry
     set polarity [string index $type 0]
-    kumux_output_stage_place $name sky130_fd_pr__${type}fet_01v8 $x $y \
+    kumux_generated $name sky130_fd_pr__${type}fet_01v8 $x $y \
         w $w l $l nf $nf topc $topc botc $botc {*}$args
     set pitch [expr {$l + 0.29}]
     if {$polarity eq "n"} {
@@ -96,9 +73,9 @@ proc kumux_output_stage_gate {name side end} {
     }
     set first [expr {$x - ($nf - 1) * $pitch / 2.0 - $half}]
     set last [expr {$x + ($nf - 1) * $pitch / 2.0 + $half}]
-    kumux_output_stage_rect metal1 [expr {min($first, $viax - 0.16)}] $y1 \
+    kumux_rect metal1 [expr {min($first, $viax - 0.16)}] $y1 \
         [expr {max($last, $viax + 0.16)}] $y2
-    kumux_output_stage_via $viax $viay
+    kumux_via1 $viax $viay
     return [list $viax $viay]
 }
 
@@ -110,8 +87,8 @@ proc kumux_output_stage_stub {name j side target} {
     } else {
         set y [expr {[kumux_output_stage_get $name bottom] + 0.16}]
     }
-    kumux_output_stage_via $x $y
-    kumux_output_stage_rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $target
+    kumux_via1 $x $y
+    kumux_rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $target
     return $x
 }
 
@@ -121,10 +98,10 @@ proc kumux_output_stage_tie {name j side} {
     set y [kumux_output_stage_get $name y]
     set ring [kumux_output_stage_get $name ringy]
     if {$side eq "n"} {
-        kumux_output_stage_rect metal1 [expr {$x - 0.115}] [kumux_output_stage_get $name top] \
+        kumux_rect metal1 [expr {$x - 0.115}] [kumux_output_stage_get $name top] \
             [expr {$x + 0.115}] [expr {$y + $ring}]
     } else {
-        kumux_output_stage_rect metal1 [expr {$x - 0.115}] [kumux_output_stage_get $name bottom] \
+        kumux_rect metal1 [expr {$x - 0.115}] [kumux_output_stage_get $name bottom] \
             [expr {$x + 0.115}] [expr {$y - $ring}]
     }
 }
@@ -151,27 +128,27 @@ foreach {kumux_output_stage_name kumux_output_stage_x1 kumux_output_stage_x2} {X
     lassign [kumux_output_stage_get $kumux_output_stage_name pad] kumux_output_stage_near kumux_output_stage_far
     set kumux_output_stage_top [kumux_output_stage_get $kumux_output_stage_name top]
     set kumux_output_stage_bottom [kumux_output_stage_get $kumux_output_stage_name bottom]
-    kumux_output_stage_rect metal1 $kumux_output_stage_x1 [expr {$kumux_output_stage_top + $kumux_output_stage_near}] \
+    kumux_rect metal1 $kumux_output_stage_x1 [expr {$kumux_output_stage_top + $kumux_output_stage_near}] \
         $kumux_output_stage_x2 [expr {$kumux_output_stage_top + $kumux_output_stage_far}]
-    kumux_output_stage_rect metal1 $kumux_output_stage_x1 [expr {$kumux_output_stage_bottom - $kumux_output_stage_far}] \
+    kumux_rect metal1 $kumux_output_stage_x1 [expr {$kumux_output_stage_bottom - $kumux_output_stage_far}] \
         $kumux_output_stage_x2 [expr {$kumux_output_stage_bottom - $kumux_output_stage_near}]
 }
 
 # gn spine on the west, gp spine on the east
-kumux_output_stage_rect metal1 0.5 4.21 1.5 14.99
-kumux_output_stage_rect metal2 0.5 4.0 1.5 $kumux_output_stage_height
+kumux_rect metal1 0.5 4.21 1.5 14.99
+kumux_rect metal2 0.5 4.0 1.5 $kumux_output_stage_height
 kumux_output_stage_array via1 metal1 metal2 0.7 4.6 1.3 14.6
-kumux_output_stage_rect metal1 76.4 4.015 77.2 12.885
-kumux_output_stage_rect metal2 76.4 4.0 77.2 [expr {[kumux_output_stage_track gp] + 0.16}]
+kumux_rect metal1 76.4 4.015 77.2 12.885
+kumux_rect metal2 76.4 4.0 77.2 [expr {[kumux_output_stage_track gp] + 0.16}]
 kumux_output_stage_array via1 metal1 metal2 76.6 4.4 77.0 12.5
 
 # sources down to the supply plates, drains up to the out bus
-kumux_output_stage_rect metal1 0 0 $kumux_output_stage_width 3.0
-kumux_output_stage_rect metal2 2.2 0.3 41.4 2.8
+kumux_rect metal1 0 0 $kumux_output_stage_width 3.0
+kumux_rect metal2 2.2 0.3 41.4 2.8
 kumux_output_stage_array via1 metal1 metal2 2.4 0.5 41.2 2.6
-kumux_output_stage_rect metal2 53.6 0 71.8 2.8
-kumux_output_stage_rect metal2 5.0 16.0 72.4 26.0
-kumux_output_stage_rect metal2 42.5 0 52.5 16.0
+kumux_rect metal2 53.6 0 71.8 2.8
+kumux_rect metal2 5.0 16.0 72.4 26.0
+kumux_rect metal2 42.5 0 52.5 16.0
 # straps 0.42 um wide, the most the 0.59 um finger pitch allows
 foreach kumux_output_stage_name {XMRN XMN XMP} {
     set kumux_output_stage_nf [kumux_output_stage_get $kumux_output_stage_name nf]
@@ -182,28 +159,28 @@ foreach kumux_output_stage_name {XMRN XMN XMP} {
     for {set kumux_output_stage_j 0} {$kumux_output_stage_j <= $kumux_output_stage_nf} {incr kumux_output_stage_j} {
         if {$kumux_output_stage_j % 2 == 0} {
             set kumux_output_stage_x [kumux_output_stage_stub $kumux_output_stage_name $kumux_output_stage_j s 2.8]
-            kumux_output_stage_via $kumux_output_stage_x $kumux_output_stage_ring
-            kumux_output_stage_rect metal2 [expr {$kumux_output_stage_x - 0.21}] 2.8 \
+            kumux_via1 $kumux_output_stage_x $kumux_output_stage_ring
+            kumux_rect metal2 [expr {$kumux_output_stage_x - 0.21}] 2.8 \
                 [expr {$kumux_output_stage_x + 0.21}] [expr {$kumux_output_stage_bottom + 0.32}]
         } elseif {$kumux_output_stage_name ne "XMRN"} {
             set kumux_output_stage_x [kumux_output_stage_stub $kumux_output_stage_name $kumux_output_stage_j n 16.0]
-            kumux_output_stage_rect metal2 [expr {$kumux_output_stage_x - 0.21}] \
+            kumux_rect metal2 [expr {$kumux_output_stage_x - 0.21}] \
                 [expr {$kumux_output_stage_top - 0.32}] [expr {$kumux_output_stage_x + 0.21}] 16.0
         }
     }
 }
 
 # replica drains onto their own gate bars
-kumux_output_stage_via [kumux_output_stage_stub XMRN 1 n 14.92] 14.92
-kumux_output_stage_via [kumux_output_stage_stub XMRP 1 n 12.815] 12.815
+kumux_via1 [kumux_output_stage_stub XMRN 1 n 14.92] 14.92
+kumux_via1 [kumux_output_stage_stub XMRP 1 n 12.815] 12.815
 
 # XMRP source and ring to vdda, up to the pmos rail
-kumux_output_stage_via [kumux_output_stage_stub XMRP 0 n 13.4] 13.28
-kumux_output_stage_rect metal2 73.85 13.2 74.75 $kumux_output_stage_prail
+kumux_via1 [kumux_output_stage_stub XMRP 0 n 13.4] 13.28
+kumux_rect metal2 73.85 13.2 74.75 $kumux_output_stage_prail
 
 # vss from the small nmos rail down to the south strap, under the out bus
-kumux_output_stage_rect metal1 44.5 0 50.5 27.365
-kumux_output_stage_rect metal1 2.0 26.3 78.0 27.365
+kumux_rect metal1 44.5 0 50.5 27.365
+kumux_rect metal1 2.0 26.3 78.0 27.365
 
 # small devices, nmos on the vss rail and pmos under the vdda rail, wired
 # through metal2 stubs onto metal1 tracks between the rows
@@ -242,9 +219,9 @@ proc kumux_output_stage_row {polarity start devices} {
             set back n
         }
         lassign [kumux_output_stage_gate $name $side w] viax
-        kumux_output_stage_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
+        kumux_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
             [expr {$viax + 0.16}] [kumux_output_stage_track $gatenet]
-        kumux_output_stage_via $viax [kumux_output_stage_track $gatenet]
+        kumux_via1 $viax [kumux_output_stage_track $gatenet]
         kumux_output_stage_extend $gatenet $viax
         set first 1
         for {set j 0} {$j <= $nf} {incr j} {
@@ -263,7 +240,7 @@ proc kumux_output_stage_row {polarity start devices} {
                 kumux_output_stage_extend $net [kumux_output_stage_strip $name $j]
             }
             set x [kumux_output_stage_stub $name $j $side $target]
-            kumux_output_stage_via $x $target
+            kumux_via1 $x $target
         }
     }
 }
@@ -301,7 +278,7 @@ kumux_output_stage_row p 6.7 {
 }
 
 # one well over the vdda group
-kumux_output_stage_rect nwell \
+kumux_rect nwell \
     [expr {[kumux_output_stage_get XMFN x] - [kumux_output_stage_get XMFN ringx] - 0.265}] \
     [expr {[kumux_output_stage_get XMFN y] - [kumux_output_stage_get XMFN ringy] - 0.265}] \
     [expr {[kumux_output_stage_get XMPR x] + [kumux_output_stage_get XMPR ringx] + 0.265}] \
@@ -316,69 +293,69 @@ lappend kumux_output_stage_span(en) $kumux_output_stage_width
 foreach kumux_output_stage_net $kumux_output_stage_tracks {
     set kumux_output_stage_y [kumux_output_stage_track $kumux_output_stage_net]
     set kumux_output_stage_xs [lsort -real $kumux_output_stage_span($kumux_output_stage_net)]
-    kumux_output_stage_rect metal1 [expr {max(0.0, [lindex $kumux_output_stage_xs 0] - 0.16)}] \
+    kumux_rect metal1 [expr {max(0.0, [lindex $kumux_output_stage_xs 0] - 0.16)}] \
         [expr {$kumux_output_stage_y - 0.16}] \
         [expr {min($kumux_output_stage_width, [lindex $kumux_output_stage_xs end] + 0.16)}] \
         [expr {$kumux_output_stage_y + 0.16}]
 }
-kumux_output_stage_via 1.0 [kumux_output_stage_track gn]
-kumux_output_stage_via 76.8 [kumux_output_stage_track gp]
-kumux_output_stage_rect metal2 65.0 [kumux_output_stage_track gp] 66.0 81.25
+kumux_via1 1.0 [kumux_output_stage_track gn]
+kumux_via1 76.8 [kumux_output_stage_track gp]
+kumux_rect metal2 65.0 [kumux_output_stage_track gp] 66.0 81.25
 kumux_output_stage_array via1 metal1 metal2 65.2 [expr {[kumux_output_stage_track gp] - 0.13}] \
     65.8 [expr {[kumux_output_stage_track gp] + 0.13}]
-kumux_output_stage_rect metal2 47.5 [kumux_output_stage_track pb] 48.5 $kumux_output_stage_height
+kumux_rect metal2 47.5 [kumux_output_stage_track pb] 48.5 $kumux_output_stage_height
 kumux_output_stage_array via1 metal1 metal2 47.7 [expr {[kumux_output_stage_track pb] - 0.13}] \
     48.3 [expr {[kumux_output_stage_track pb] + 0.13}]
 
 # nulling resistors, out from below, the bottom plates above
 foreach {kumux_output_stage_name kumux_output_stage_x} {XR1 5.6 XR2 69.0} {
     set kumux_output_stage_y [expr {$kumux_output_stage_nrail + 3.07}]
-    kumux_output_stage_place $kumux_output_stage_name sky130_fd_pr__res_high_po_5p73 \
+    kumux_generated $kumux_output_stage_name sky130_fd_pr__res_high_po_5p73 \
         $kumux_output_stage_x $kumux_output_stage_y l 0.85 viagb 100
     kumux_output_stage_array via1 metal1 metal2 [expr {$kumux_output_stage_x - 2.6}] \
         [expr {$kumux_output_stage_y - 2.2}] [expr {$kumux_output_stage_x + 2.6}] [expr {$kumux_output_stage_y - 0.7}]
-    kumux_output_stage_rect metal2 [expr {$kumux_output_stage_x - 2.7}] 25.5 \
+    kumux_rect metal2 [expr {$kumux_output_stage_x - 2.7}] 25.5 \
         [expr {$kumux_output_stage_x + 2.7}] [expr {$kumux_output_stage_y - 0.7}]
     kumux_output_stage_array via1 metal1 metal2 [expr {$kumux_output_stage_x - 2.6}] \
         [expr {$kumux_output_stage_y + 0.6}] [expr {$kumux_output_stage_x + 2.6}] [expr {$kumux_output_stage_y + 2.2}]
-    kumux_output_stage_rect metal2 [expr {$kumux_output_stage_x - 0.5}] [expr {$kumux_output_stage_y + 0.6}] \
+    kumux_rect metal2 [expr {$kumux_output_stage_x - 0.5}] [expr {$kumux_output_stage_y + 0.6}] \
         [expr {$kumux_output_stage_x + 0.5}] 63.45
 }
 
 # miller capacitors, each reached from the west through its own via stacks
 set kumux_output_stage_capy 71.85
 foreach kumux_output_stage_name {XC1A XC1B XC2A XC2B} kumux_output_stage_x {19.2 51.8 84.4 117.0} {
-    kumux_output_stage_place $kumux_output_stage_name sky130_fd_pr__cap_mim_m3_1 \
+    kumux_generated $kumux_output_stage_name sky130_fd_pr__cap_mim_m3_1 \
         $kumux_output_stage_x $kumux_output_stage_capy w 27.3 l 27.3
     set kumux_output_stage_west [expr {$kumux_output_stage_x - 17.5}]
     set kumux_output_stage_top [expr {$kumux_output_stage_capy + 8.0}]
-    kumux_output_stage_rect metal4 $kumux_output_stage_west $kumux_output_stage_top \
+    kumux_rect metal4 $kumux_output_stage_west $kumux_output_stage_top \
         [expr {$kumux_output_stage_x - 14.0}] [expr {$kumux_output_stage_top + 4.0}]
-    kumux_output_stage_rect metal3 $kumux_output_stage_west $kumux_output_stage_top \
+    kumux_rect metal3 $kumux_output_stage_west $kumux_output_stage_top \
         [expr {$kumux_output_stage_west + 1.7}] [expr {$kumux_output_stage_top + 4.0}]
     kumux_output_stage_array via3 metal3 metal4 [expr {$kumux_output_stage_west + 0.2}] \
         [expr {$kumux_output_stage_top + 2.2}] [expr {$kumux_output_stage_west + 1.5}] [expr {$kumux_output_stage_top + 3.7}]
     kumux_output_stage_array via2 metal2 metal3 [expr {$kumux_output_stage_west + 0.2}] \
         [expr {$kumux_output_stage_top + 0.4}] [expr {$kumux_output_stage_west + 1.5}] [expr {$kumux_output_stage_top + 1.4}]
     set kumux_output_stage_bottom [expr {$kumux_output_stage_capy - 12.0}]
-    kumux_output_stage_rect metal3 $kumux_output_stage_west $kumux_output_stage_bottom \
+    kumux_rect metal3 $kumux_output_stage_west $kumux_output_stage_bottom \
         [expr {$kumux_output_stage_x - 14.5}] [expr {$kumux_output_stage_bottom + 4.0}]
     kumux_output_stage_array via2 metal2 metal3 [expr {$kumux_output_stage_west + 0.2}] \
         [expr {$kumux_output_stage_bottom + 2.6}] [expr {$kumux_output_stage_west + 1.5}] [expr {$kumux_output_stage_bottom + 3.6}]
 }
-kumux_output_stage_rect metal2 0.5 80.25 36.0 81.25
-kumux_output_stage_rect metal2 1.9 62.45 36.0 63.45
-kumux_output_stage_rect metal2 65.0 80.25 101.2 81.25
-kumux_output_stage_rect metal2 67.1 62.45 101.2 63.45
-kumux_output_stage_rect metal2 99.5 80.25 100.5 $kumux_output_stage_height
+kumux_rect metal2 0.5 80.25 36.0 81.25
+kumux_rect metal2 1.9 62.45 36.0 63.45
+kumux_rect metal2 65.0 80.25 101.2 81.25
+kumux_rect metal2 67.1 62.45 101.2 63.45
+kumux_rect metal2 99.5 80.25 100.5 $kumux_output_stage_height
 
 # vdda rail, north strap and the feed of XMRP
-kumux_output_stage_rect metal1 0 [expr {$kumux_output_stage_prail - 0.115}] \
+kumux_rect metal1 0 [expr {$kumux_output_stage_prail - 0.115}] \
     $kumux_output_stage_width [expr {$kumux_output_stage_prail + 1.3}]
-kumux_output_stage_rect metal1 0 [expr {$kumux_output_stage_height - 3.0}] \
+kumux_rect metal1 0 [expr {$kumux_output_stage_height - 3.0}] \
     $kumux_output_stage_width $kumux_output_stage_height
-kumux_output_stage_rect metal1 0 $kumux_output_stage_prail 0.4 $kumux_output_stage_height
-kumux_output_stage_rect metal1 [expr {$kumux_output_stage_width - 2.0}] $kumux_output_stage_prail \
+kumux_rect metal1 0 $kumux_output_stage_prail 0.4 $kumux_output_stage_height
+kumux_rect metal1 [expr {$kumux_output_stage_width - 2.0}] $kumux_output_stage_prail \
     $kumux_output_stage_width $kumux_output_stage_height
 kumux_output_stage_array via1 metal1 metal2 74.0 56.6 74.6 57.5
 
@@ -399,10 +376,10 @@ set kumux_output_stage_pins [dict create \
         $kumux_output_stage_w [expr {$kumux_output_stage_vbn + 0.5}]] \
     en [list metal2 [expr {$kumux_output_stage_w - 1.0}] [expr {$kumux_output_stage_en - 0.5}] \
         $kumux_output_stage_w [expr {$kumux_output_stage_en + 0.5}]]]
-kumux_output_stage_via [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_vbn
-kumux_output_stage_via [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_en
+kumux_via1 [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_vbn
+kumux_via1 [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_en
 dict for {kumux_output_stage_name kumux_output_stage_pin} $kumux_output_stage_pins {
-    kumux_output_stage_rect {*}$kumux_output_stage_pin
+    kumux_rect {*}$kumux_output_stage_pin
     set kumux_output_stage_layer [lindex $kumux_output_stage_pin 0]
     label $kumux_output_stage_name center $kumux_output_stage_layer
 }

@@ -1,0 +1,48 @@
+# drawing procedures shared by the block scripts, all in microns
+
+proc kumux_rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc kumux_via1 {x y} {
+    kumux_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    kumux_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    kumux_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# gencell places its instance by the bounding box, so the instance is put
+# back with the device origin on the given point
+proc kumux_generated {name type x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$type ${name}_generated {*}$args
+    set cell [instance list celldef ${name}_generated]
+    select cell ${name}_generated
+    delete
+    box $x $y $x $y
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+proc kumux_cell_size {cell} {
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load $parent
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# the block scripts of the subcells, each sourced once, with their pin tables
+proc kumux_require {parent cells} {
+    foreach cell $cells {
+        if {[cellname list exists $cell] == 0} {
+            uplevel #0 [list source [file join [file dirname [info script]] $cell.tcl]]
+        }
+        if {![info exists ::kumux_pins($cell)]} {
+            error "$parent: $cell is loaded but its pins are unknown"
+        }
+    }
+}

@@ -14,7 +14,7 @@ in[k] ─1k─┬─ kumux_channel (x16) ──force──┬── force_sig �
 in_ref ─1k── kumux_channel (reference) ──── force_ref ── kumux_bus_load ── vss
                                        └── sense_ref ── kumux_buffer ── out_ref ─ 10 to 20 pF
                                                         (reference)
-iref (10 uA) ── kumux_bias ── vbn, vbp, powered by wake
+iref (10 uA) ── kumux_bias ── vbn, powered by wake
 clk rst_n trig sleep ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake, valid, busy, token_out
 ```
 
@@ -74,19 +74,28 @@ The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 1
 
 At rest smp is high and every hold capacitor tracks its input. A trigger captured on a clock edge makes the next edge the hold: smp falls and busy rises. When the circuit is awake, sel_ref and sel0 rise one clock later, one lead-in clock passes with both buses driven, and slot 0 starts with valid. Each slot lasts one clock (50 ns), and the ADC samples 35 ns into it. Consecutive selects overlap by a kit delay gate (make before break), because an undriven bus would be pulled toward vss. After slot 15 the selects fall, smp rises and busy falls. A trigger while busy is ignored.
 
-Reset leaves the circuit asleep. Only a trigger ends the asleep state. It raises wake together with the hold, sel_ref and sel0 rise with it so that the buses are driven while the buffers start, and slot 0 starts WAKE_CYCLES clocks later (12, 600 ns). With sleep high at the end of a frame, wake falls, and the bias, bus loads, channel sinks and buffers turn off. The frame registers' clock is then gated, and only the trigger capture and the clock gate stay clocked. While asleep each channel's follower source is tied to its hold node, so a channel whose input moved during sleep starts the hold from its own level.
+Reset leaves the circuit asleep. Only a trigger ends the asleep state. The edge that captures it raises wake, one clock ahead of the hold, so the followers are biased and the sleep ties open while the hold capacitors still track their inputs. The hold comes at the next edge, as in an awake frame, sel_ref and sel0 rise one clock after it, and slot 0 starts WAKE_CYCLES clocks after the hold (12, 600 ns). The first frame after a wake therefore reads like an awake one. With sleep high at the end of a frame, wake falls, and the bias, bus loads, channel sinks and buffers turn off. The frame registers' clock is then gated, and only the trigger capture and the clock gate stay clocked. While asleep each channel's follower source is tied to its hold node, so a channel whose input moved during sleep starts the hold from its own level.
+
+## Layout
+
+kumux_core, both buffers and the bias slice, is drawn by Magic Tcl scripts on the kit's device generators and measures 299.2 um by 128 um (38,298 um2 as signoff reports it). `make layout` writes build/layout/kumux_core.gds. No GDS, .mag file or extraction is committed.
+
+![Drawn core](doc/kumux_core_layout.png)
+
+The bias slice sits in the middle and the signal and reference buffers are mirrored about it, so both see the same bias wiring. In each buffer the two error amplifiers stand side by side in the same orientation above the output stage. Each amplifier's input pair is a common centroid of two rows (ABBA, then BAAB) with a dummy finger at each end, in its own n-well tied to the tail and ringed by its tap. The mirrors are interdigitated with dummies at the ends, each replica sits at the edge of its output device with the same finger width and length, and each 3 pF Miller capacitor is two cap_mim_m3_1 units of 27.3 um, as in the schematic. The sense and feedback pins face the channels (north) and the outputs and output-stage supply pins face the pads (south). The picture was drawn by `make layout-png` (scripts/layout_png.py with KLayout's Python module) from the GDS of commit 87faa2d.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_error_amp, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
+| analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_error_amp, kumux_output_stage, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
+| layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, and the driver write_cell.tcl |
 | rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
-| scripts/ | the synthesis script and the converter that types the gate netlist as kit-cell SPICE |
+| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, and the layout picture script |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurements that the benches' post steps run |
-| tests/ | Python tests, the sequencer's Icarus bench, and the test inputs in tests/cases |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | Python tests, the sequencer's Icarus bench, the test inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | the two sign-off configurations (kumux, kind models; kumux_core, kind analog), the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | records/ | recorded output of the runs kept outside CI |
 | doc/ | design review, design notes and plots |

@@ -140,8 +140,11 @@ First frame after a wake read low
    the awake frame. What is left comes from vbn, which the 10 uA reference
    charges to only about 0.52 V of its 0.72 V in the 50 ns before the hold
    (tt), so part of the followers' gate charge still moves after it. The
-   sleepmove read of a channel whose input fell during sleep dropped from
-   0.94 mV to under 0.001 mV (ff_hot) with the same change.
+   read of a channel whose input fell during sleep (row sleep_input_move)
+   dropped from 0.94 mV to under 0.001 mV (ff_hot) with the same change. A trigger
+   captured at the very edge that ends a frame with sleep high is taken as a
+   new frame but gets no early wake, because the circuit is asleep for that
+   one clock; its first frame then reads as before this change.
 
 Layout
 ------

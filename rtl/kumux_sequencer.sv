@@ -157,12 +157,12 @@ module kumux_sequencer #(
     );
 
     // early wake
-    // wake rises at the capturing edge, a clock ahead of the hold, so the followers are
-    // biased and the sleep ties open while the hold capacitors still track, and a wake
-    // frame holds the same charge as an awake one. trig_held bridges the capturing flop's
-    // fall and wake_reg's rise at the hold edge, so the or has no glitch. asleep_seen lags
-    // wake_reg by a clock, so a trigger ignored in the last slot cannot raise wake after
-    // the frame.
+    // wake rises at the capturing edge, a clock ahead of the hold, so the bias starts and
+    // the sleep ties open while the hold capacitors still track, and most of the
+    // followers' gate charge comes from the inputs, as in an awake frame. trig_held
+    // bridges the capturing flop's fall and wake_reg's rise at the hold edge, so the or
+    // has no glitch. asleep_seen lags wake_reg by a clock, so a trigger ignored in the
+    // last slot cannot raise wake after the frame.
     logic asleep_seen;
     logic wake_early;
 

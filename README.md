@@ -102,22 +102,30 @@ The bias slice sits in the middle and the signal and reference buffers are mirro
 
 ## Use
 
-A fresh machine of this project's kind has the tools (ngspice, Yosys, Icarus Verilog, the SKY130 kit under $PDK_ROOT and signoff). Two commands cover the work:
+A fresh machine of this project's kind has the tools (ngspice, Yosys, Icarus Verilog, Magic, KLayout, the SKY130 kit under $PDK_ROOT and signoff). The main commands:
 
 ```
-make frame   # builds the sequencer netlist, runs the whole circuit at tt, prints the frame and writes build/frame_tt.png
+make         # builds the sequencer netlist and the drawn core (build/layout/kumux_core.gds)
+make frame   # runs the whole circuit at tt, prints the frame and writes build/frame_tt.png
 make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install the pinned Python packages of requirements.txt first. Four runs are kept outside CI and write their output to records/:
+`make test`, `make frame` and the recorded runs install the pinned Python packages of requirements.txt first. `make layout-png` redraws doc/kumux_core_layout.png from the built GDS. Four runs are kept outside CI and write their output to records/:
 
 | Target | Run |
 |---|---|
-| `make buffer-dc` | the buffer's unity-gain DC sweep over the bus range at tt and ss_cold |
+| `make buffer-dc` | the buffer's unity-gain DC sweep over the bus range at tt and ss_cold, on the schematic |
 | `make acquire` | a 1.3 V to 0.9 V input step 40 ns before the hold, at tt and ss_cold |
-| `make core-mismatch` | 30 mismatch samples of the stability bench at each corner, Iq of both buffers and phase margin |
-| `make crossings` | the shortest bench of each block at fs and sf at -20 C and 1.7 V, ff at 85 C and 1.7 V, and passives against transistors |
+| `make core-mismatch` | 30 mismatch samples of the stability bench on the extracted core at each corner, Iq of both buffers and phase margin |
+| `make crossings` | the shortest bench of each block (acquire, buffer_dc, stability, overload, powerdown) on the schematic at fs and sf at -20 C and 1.7 V, ff at 85 C and 1.7 V, and passives against transistors |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at every corner and holds each figure to the specification's limits in signoff/kumux.limits.toml, a copy of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at every corner and holds each figure to the specification's limits in the copies of the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
+| signoff/kumux.toml | models | every whole-circuit row, with the channels, bus loads and sequencer as schematic and kumux_core from its extraction |
+
+CI_TIME_PLACEHOLDER

@@ -22,35 +22,37 @@ Each follower drives its bus pair through two switches. The force switch carries
 
 ## Results
 
-Every figure comes from the schematic (transistors of the kit, with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 50a69a1. No block is drawn yet, so no figure is from an extracted layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (spec/table.md of that run), copied here unchanged. "Worst" is the worst corner's figure, and rows marked not measured have no bench yet. The last two rows are the project's own.
+The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit d82afc8 (empty HOME, shared/ beside it, 8 cores). kumux_core is simulated from its Magic extraction in every row (the run folders' cells.spice opens it with "kumux_core, extracted by Magic"), while the channels, bus loads and synthesized sequencer stay schematic with their estimated wire loads. signoff marks a row "met" where every simulated cell is extracted (the core-alone stability rows) and "met on the schematic" where schematic cells take part. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last four rows are the project's own. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS: DRC and LVS clean, phase margin of the extracted signal buffer 73.27 to 74.99 degrees at 20 pF and Iq 1.31 to 1.65 mA over the corners, and both planted faults caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.028588 | mV | tt | 0.028588 | 0.028588 | met on the schematic |
-| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.03897 | mV | ss_cold | 0.025958 | 0.03897 | met on the schematic |
-| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 16.592 | ns | ss_cold cload=10p | 14.405 | 16.592 | met on the schematic |
-| Buffer phase margin, 20 pF | at least 55 | 74.106 | deg | ff_hot cload=20p | 74.106 | 75.991 | met on the schematic |
-| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 252.61 | ns | ss_cold | 213.61 | 252.61 | met on the schematic |
-| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.31521 | % | tt | 0.24876 | 0.31521 | met on the schematic |
-| Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.0891 | mV | tt sample 7 | 0.49624 | 1.0891 | met on the schematic |
-| Active power during readout | at most 12 | 8.8537 | mW | tt | 8.8537 | 8.8537 | met on the schematic |
-| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 1.8689 | uA | ff_hot | 1.8689 | 1.8689 | met on the schematic |
+| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.030357 | mV | tt | 0.030357 | 0.030357 | met on the schematic |
+| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.037408 | mV | ss_cold | 0.020904 | 0.037408 | met on the schematic |
+| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 17.591 | ns | ss_cold cload=10p | 14.933 | 17.591 | met on the schematic |
+| Buffer phase margin, 20 pF | at least 55 | 73.27 | deg | ff_hot cload=20p | 73.27 | 74.988 | met |
+| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 209.15 | ns | ss_cold | 175.04 | 209.15 | met on the schematic |
+| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.32983 | % | tt | 0.26013 | 0.32983 | met on the schematic |
+| Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.1825 | mV | tt sample 2 | 0.77034 | 1.1825 | met on the schematic |
+| Active power during readout | at most 12 | 8.8356 | mW | tt | 8.8356 | 8.8356 | met on the schematic |
+| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 2.2506 | uA | ff_hot | 2.2506 | 2.2506 | met on the schematic |
 | Model settling time within 2 mV against the transistors | at most 3 |  | ns |  |  |  | not measured |
-| Settling within 2 mV, 20 pF | at most 25 | 16.001 | ns | ss_cold cload=20p | 13.515 | 16.001 | met on the schematic (stretch) |
+| Settling within 2 mV, 20 pF | at most 25 | 16.968 | ns | ss_cold cload=20p | 14.116 | 16.968 | met on the schematic (stretch) |
 | Hold-mode feedthrough | at most -60 | -112.04 | dB | tt | -112.04 | -112.04 | met on the schematic (stretch) |
 | Self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs with an unknown value after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.94091 | mV | ff_hot | 0.035052 | 0.94091 | met on the schematic |
-| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.13266 | mV | ff_hot | 0.10262 | 0.13266 | met on the schematic |
+| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.00023465 | mV | ss_cold | 9.3963e-05 | 0.00023465 | met on the schematic |
+| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.13875 | mV | ff_hot | 0.09971 | 0.13875 | met on the schematic |
+| Signal buffer output stage current at rest, from its supply pin, within 35 % of 1.5 mA | at least 0.975, at most 2.025 | 1.3149 | mA | ss_cold | 1.3149 | 1.6543 | met |
+| Every slot of the first frame after a wake against the awake frame of the same inputs | at most 2 | 1.1076 | mV | ff_hot | 0.75645 | 1.1076 | met on the schematic |
 
 The rows that are not built yet (the model's agreement, the sequencer's own benches and flow) and the parts of the specification still to come are listed, with their reasons, in [signoff/pending](signoff/pending). That file is the one list of what is not met.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
-The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot. It was drawn by `python3 -m measure.show_frame` (the plot step of `make frame`) from the frame bench's tt run in the same CI run of commit 50a69a1.
+The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot. It was drawn by `python3 -m measure.show_frame` (the plot step of `make frame`) from the frame bench's tt run in the CI run of commit 50a69a1, before the core was drawn; it has not been redrawn from the extracted core.
 
 ## Ports
 
@@ -128,4 +130,4 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
 | signoff/kumux.toml | models | every whole-circuit row, with the channels, bus loads and sequencer as schematic and kumux_core from its extraction |
 
-CI_TIME_PLACEHOLDER
+That clean-clone run of `.ci/run` (commit d82afc8) took 28 min 53 s on 8 cores and used 213 CPU minutes (211 user, 2 system). This is above the 180 CPU minutes budgeted for a 2-core machine, where the run would take about 110 minutes, inside the 120-minute limit but with little margin. The extracted core is the main new cost: its netlist carries every finger as a device (595 devices against about 80 in the schematic), which made each whole-circuit run about 35 % slower.

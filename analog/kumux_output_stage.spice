@@ -10,14 +10,14 @@ XIN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.5
 XMB pb vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 XMBD pb pb vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
 
-* n side: replica load at 1/30 of the output device, fed 52.25 uA
-* the feed is 4.5 % over 50 uA, which centres Iq between the slow-cold and fast-hot corners
+* n side: replica load at 1/30 of the output device, fed 51.9 uA
+* the feed is 3.75 % over 50 uA, which centres Iq between the slow-cold and fast-hot corners
 XMRN gn gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.3 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
-XMFN gn pb vdda vdda sky130_fd_pr__pfet_01v8 W=104.5 L=0.5 nf=10 as=18.18 ad=15.15 ps=128.88 pd=107.4
+XMFN gn pb vdda vdda sky130_fd_pr__pfet_01v8 W=103.8 L=0.5 nf=10 as=18.06 ad=15.05 ps=128.04 pd=106.7
 
-* p side: replica load at 1/30 of the output device, fed 52.25 uA, 4.5 % over like the n side
+* p side: replica load at 1/30 of the output device, fed 51.9 uA, 3.75 % over like the n side
 XMRP gp gp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMFP gp vbn vss vss sky130_fd_pr__nfet_01v8 W=20.9 L=1 nf=5 as=3.64 ad=3.64 ps=26.82 pd=26.82
+XMFP gp vbn vss vss sky130_fd_pr__nfet_01v8 W=20.75 L=1 nf=5 as=3.61 ad=3.61 ps=26.64 pd=26.64
 
 * n gate low clamp
 * the reference stack is a 3x replica at 5 uA, 0.14 to 0.19 V under the replica level,

@@ -261,11 +261,11 @@ kumux_output_stage_row n 9.8 {
     XIN 0.5 0.15 1 0.7 - en {vss enb}
     XMB 4 1 2 0.7 - vbn {vss pb}
     XMPS 2 1 1 0.7 - vbn {vss vcp}
-    XMFP 4.18 1 5 0.7 - vbn {vss gp}
+    XMFP 4.15 1 5 0.7 - vbn {vss gp}
     XMCL 4 0.3 1 0 51.0 vcn {gn vdda}
 }
 kumux_output_stage_row p 6.7 {
-    XMFN 10.45 0.5 10 0 - pb {vdda gn}
+    XMFN 10.38 0.5 10 0 - pb {vdda gn}
     XMCS 10 0.5 1 0.6 - pb {vdda vcn}
     XIP 1 0.15 1 0.6 - en {vdda enb}
     XMBD 10 0.5 4 0.6 - pb {vdda pb}

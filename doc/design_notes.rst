@@ -71,6 +71,22 @@ N-side clamp closer than planned
    smaller so that it engages later and leaks less at the normal level (Iq
    moved 0.8 %).
 
+Iq spread over the allowance on the extracted core
+   ``make core-mismatch`` on the extracted core (commit d82afc8) put the mean
+   Iq of 30 samples at 1.303 mA at ss_cold and 1.643 mA at ff_hot, against
+   1.461 mA at tt, with 3 sigma between 20.9 % and 23.2 % of 1.5 mA, so the
+   mean shift plus 3 sigma reached 36.3 % at ss_cold against the plan's 35 %.
+   The nominal Iq was 1.31 mA at ss_cold and 1.65 mA at ff_hot, so the
+   corners were not centred on 1.5 mA. Both replica feeds were raised, which
+   moves Iq up and leaves the replicas matched to the output devices. At
+   3 % (commit 5dda77f) the worst case was 34.8 % at ss_cold, and at 4.5 %
+   (commit 18bc1fb) it was 34.8 % at ff_hot. At 3.75 % (finger widths of
+   10.38 um and 4.15 um instead of 10 um and 4 um) ``make core-mismatch``
+   gives 22.8 % at tt, 33.8 % at ss_cold and 33.6 % at ff_hot
+   (``records/core_mismatch.txt``), with nominal Iq of 1.52, 1.36 and
+   1.71 mA. About 1 % of the allowance is left, so the plan's slow Iq servo
+   stays the remedy if the spread grows.
+
 Sequencer
 ---------
 
@@ -145,6 +161,26 @@ First frame after a wake read low
    captured at the very edge that ends a frame with sleep high is taken as a
    new frame but gets no early wake, because the circuit is asleep for that
    one clock; its first frame then reads as before this change.
+
+CI over its CPU budget
+   The clean-clone CI run of commit d82afc8 used 213 CPU minutes against 180.
+   ngspice's own account (``rusage all``) of the settle deck at tt, run on
+   one thread, showed 207 s of its 372 s in subcircuit and parameter
+   expansion and 169 s in the transient itself; the expansion grew faster
+   than the device count (27 s without the sequencer's 1822 devices). signoff
+   ran ngspice without a compatibility mode. The kit's own start-up file
+   (libs.tech/ngspice/spinit) sets ``ngbehavior=hsa`` and ``ng_nomodcheck``;
+   given through signoff's ``[spice] init`` key, they cut the expansion to
+   10 s and the run to 192 s. The settle figures at tt (settle_ns 15.9196 at
+   10 pF) and the offset bench's first two mismatch samples (sigma_mv 0.85965
+   and 1.1825) came out the same to the printed digits. The HSPICE mode also
+   bins a transistor with nf fingers by the width of one finger, as the
+   extraction's separate fingers are binned, where the default mode used the
+   total width: an nfet of W=10, L=0.15 carried 485 uA at nf=2 and 445 uA at
+   nf=10 in the default mode, and 464 uA and 329 uA in the kit's mode, at
+   0.9 V on gate and drain. Only the core's schematic has such devices, so
+   the schematic records (buffer sweep, crossings) moved and were rerun;
+   the whole-circuit rows run on the extracted core and did not.
 
 Layout
 ------

@@ -140,8 +140,9 @@ Second review
      - The NMOS output device cannot meet 0.1 V Vdsat, gm/Id near 8 and the
        Iq spread together.
      - Held in part. The NMOS is sized for headroom (W 600, gm/Id near 20),
-       and the Iq spread of 30 mismatch samples at each corner stays inside
-       the 35 % allowance, so the servo was not needed.
+       and with the replica feeds centred the Iq spread of 30 mismatch samples
+       of the extracted core stays inside the 35 % allowance at each corner
+       (33.8 % at worst, ss_cold), so the servo was not needed.
      - Bench stability (Iq from the output stage's pin) and ``make
        core-mismatch``.
 

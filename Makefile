@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 
-.PHONY: all deps test pytest signoff frame layout-png buffer-dc acquire core-mismatch crossings clean
+.PHONY: all deps test pytest signoff frame layout-png buffer-dc acquire core-mismatch crossings noise clean
 
 all: sequencer layout
 
@@ -55,6 +55,12 @@ acquire: all
 	status=0; for corner in tt ss_cold; do \
 		signoff sim signoff/kumux.toml acquire --corner $$corner || status=1; \
 	done; exit $$status; } 2>&1 | tee records/acquire.txt
+
+# output noise estimate for the datasheet
+noise: all deps layout
+	@mkdir -p records
+	{ echo "make noise, extracted core, at commit $$(git rev-parse --short HEAD)"; \
+	signoff sim signoff/kumux.toml noise; } 2>&1 | tee records/noise.txt
 
 # 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each
 core-mismatch: all deps layout

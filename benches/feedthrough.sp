@@ -1,36 +1,52 @@
-kumux feedthrough: 0.4 V step on channel 1 while it holds, read in slot 1 beside its quiet twin in slot 2
-.include benches/kumux_fixture.spice
-.param cload=10p supply_ramp=20n
+kumux feedthrough: held input to the differential output, sample switches open
+* small-signal transfer at the hold operating point, so no simulator tolerance sets a floor
+.param cload=10p
 
-* edge n at 25 ns + 50 ns n; trigger at edge 4, hold at edge 5, slots 1 and 2 from edges 18 and 19
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 20)
-vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0)
-vsleep sleep_src 0 0
+vdda vdda 0 {vdd}
+ven en 0 {vddd}
+iref vdda iref 10u
 
-vlow low 0 0.9
-vs0 src0 low 0
-vs1 src1 0 pwl(0 0.9 400n 0.9 401n 1.3)
-vs2 src2 low 0
-vs3 src3 low 0
-vs4 src4 low 0
-vs5 src5 low 0
-vs6 src6 low 0
-vs7 src7 low 0
-vs8 src8 low 0
-vs9 src9 low 0
-vs10 src10 low 0
-vs11 src11 low 0
-vs12 src12 low 0
-vs13 src13 low 0
-vs14 src14 low 0
-vs15 src15 low 0
-vsref src_ref low 0
+* both channels holding and selected
+vsmp smp 0 0
+vsel sel 0 {vddd}
 
-.save v(out_sig) v(out_ref) v(valid) v(xdut.sel1) v(xdut.sel2)
-.tran 1n 1020n 0 1n uic
+* held input at mid-range, reference at the baseline
+vin src 0 dc 1.1 ac 1
+rin src in 1k
+vbase base 0 0.9
+rbase base in_ref 1k
+
+* the hold nodes float, so each is held at its level through an inductor that is a short
+* at dc and over 1e14 ohm at 100 khz, where the hold capacitor is under 1 megohm
+lhold xch.hold hold_level 1g
+vhold hold_level 0 1.1
+lhold_ref xchref.hold base_level 1g
+vhold_ref base_level 0 0.9
+
+xch in smp sel en force_sig sense_sig vbn vdda 0 kumux_channel
+xchref in_ref smp sel en force_ref sense_ref vbn vdda 0 kumux_channel
+xload_sig force_sig vbn 0 kumux_bus_load
+xload_ref force_ref vbn 0 kumux_bus_load
+cwire_force_sig force_sig 0 80f
+cwire_sense_sig sense_sig 0 80f
+cwire_force_ref force_ref 0 80f
+cwire_sense_ref sense_ref 0 80f
+
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda vdda 0 kumux_core
+cload_sig out_sig 0 {cload}
+cload_ref out_ref 0 {cload}
+
 .control
-run
-write feedthrough.raw
+set num_threads=1
+op
+let held = v(xch.hold)
+echo "held_v = $&held"
+
+ac dec 20 100k 100meg
+let ft = db(v(out_sig) - v(out_ref))
+meas ac ft_worst max ft
+meas ac ft_1meg find ft at=1meg
+echo "hold_ft_db = $&ft_worst"
+echo "ft_1mhz_db = $&ft_1meg"
 .endc
 .end

@@ -34,6 +34,7 @@ vs15 src15 low 0
 vsref src_ref low 0
 
 .save v(out_sig) v(out_ref) v(valid) v(busy) i(vdda) i(vddd)
++ v(clk) v(trig) v(wake) v(token_out) v(xdut.smp) v(xdut.sel_ref) v(xdut.sel0)
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
 + v(xdut.sel15)

@@ -55,5 +55,6 @@ let gbw = ugf/1e6
 echo "pm_deg = $&pm"
 echo "gbw_mhz = $&gbw"
 echo "loop_gain_db = $&dcgain"
+write stability.raw lgdb lgph
 .endc
 .end

@@ -103,6 +103,31 @@ OR gates mapped to isolation cells
    cells are now excluded from mapping, and the select OR is an explicit
    or2_1 that synthesis cannot restructure.
 
+Wake unknown after a power-up reset
+   The reset test on the gate netlist (kit cell models, unit delays) found
+   wake unknown after a power-up reset taken while clk was high, and the logic
+   bench found wake still high for up to half a clock after a reset taken just
+   after a trigger. The trigger latch that feeds wake had no reset and only
+   loaded the cleared capture flop while clk was low. The latch now clears
+   with the synchronised reset, so wake falls with the other outputs; the
+   netlist's reset test went from one unknown output to none. Written as a
+   latch with a reset, Yosys built a plain latch whose enable was a nand of
+   clk and the reset, and the flow's timer took that gate for a clock gate and
+   gave a hold slack of -15 ns at the fast corner, which its hold repair could
+   not close. The kit's reset latch (dlrtn_1) is now instantiated, and the
+   flow meets hold with 0.14 ns.
+
+Kept cells in the stock flow
+   Without dont_touch the flow's buffer removal at global placement took out
+   the sixteen select delay gates and both output drivers. With dont_touch,
+   the clock tree could not reconnect the clock gate's CLK pin (ODB-0370), and
+   global_connect skipped the kept cells, which left all 35 of them without
+   supply connections in the first routed block. flow/ releases the clock
+   gate for clock tree synthesis alone and runs the post-tree repair itself
+   once the mark is back, connects the kept cells' supplies in its own hook,
+   and the run script checks in the final DEF that every kept cell is there,
+   unchanged and on VDD and VSS.
+
 Whole circuit
 -------------
 

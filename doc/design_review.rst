@@ -182,9 +182,16 @@ Review of the first circuit
      - minor
      - Hold feedthrough reads -112.04 dB at every corner, which is the
        measurement's 1 uV floor.
-     - Not fixed yet. Bench feedthrough now compares the stepped channel with
-       a quiet twin in the same frame, but keeps the floor.
-     - Bench feedthrough. Open with the datasheet work.
+     - Bench feedthrough is now a small-signal run: the transfer from a held
+       input to out_sig - out_ref with both sample switches open, the hold
+       nodes held at their levels through 1 GH inductors for the operating
+       point, worst over 100 kHz to 100 MHz. It reads -101.7 to -105.4 dB
+       (worst at 100 MHz, where the coupling through the switch's gate
+       overlap and its driver rises 20 dB a decade). The channel is a
+       schematic, so the drain-to-source fringe capacitance of a drawn switch
+       is not in the figure.
+     - Bench feedthrough (stretch row hold_feedthrough), with its method in
+       the deck and the datasheet.
    * - DR11
      - blocker
      - Benches read device currents by name, which extraction renumbers, so Iq
@@ -203,19 +210,37 @@ Review of the first circuit
      - fault_circuit patches the schematic and the layout script alike (the
        nulling resistors led to vss) and fails core_phase_margin; LVS still
        matches. fault_layout wires one input-pair unit to the wrong gate
-       track and fails LVS. fault_circuit_model is not built yet.
-     - signoff's faults check of signoff/kumux_core.toml.
+       track and fails LVS. fault_circuit_model ties the follower's body to
+       vss, which pulls the slope of the model's follower curve from 0.98
+       to 0.86. Bench follower runs that part of the model's fit alone and
+       prints the slope, and its row follower_gain (at least 0.95) fails at
+       every corner, while model_agreement alone would still hold.
+     - signoff's faults check of both configurations.
    * - DR13
      - major
      - A straight-line model has an INL of exactly 0.
-     - Not built yet (model).
-     - Pending with the model.
+     - The model carries fifth-order static curves of the follower with its
+       bus load and of the buffer, and a pedestal line, fitted at each corner
+       from DC sweeps and a hold run of the blocks. The model bench prints
+       its INL on the evenly spaced frame (0.13 to 0.16 %) beside which the
+       datasheet puts the transistors' inl bench (0.26 to 0.33 %); the gap is
+       mostly the curvature of the pedestal, which the model's line leaves
+       out.
+     - Bench model (model_inl_pct), and ``make model-linearity``.
    * - DR14
      - major
      - Make-before-break is invisible in Icarus and the stock flow removes the
        delay gates.
-     - Not built yet (sequencer flow).
-     - Pending with the sequencer flow.
+     - Bench settle prints overlap_ns, the time that sel1 and sel2 are both
+       above half the logic supply at their handover, measured on the
+       transistors: 0.13 ns (ff_hot) to 0.30 ns (ss_cold). The flow script
+       (flow/run_flow.py) sets dont_touch on the 35 kept instances (16
+       dlygate4sd1_1, 16 or2_1, buf_8, buf_4 and dlclkp_1) and fails unless
+       the final netlist holds each of them, powered. On a copy without
+       dont_touch the flow removed 18 of them at global placement and the
+       script failed.
+     - Row select_overlap (at least 0.05 ns at every corner), and bench flow
+       with its count of kept cells.
    * - DR15
      - major
      - A clean-clone CI run took 36 min 50 s on 8 cores and 275 CPU minutes.

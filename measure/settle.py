@@ -1,4 +1,5 @@
-"""Settle bench: time to the last exit of the 2 mV band after a select edge."""
+"""Settle bench: time to the last exit of the 2 mV band after a select edge, and the
+make-before-break overlap of sel1 and sel2."""
 
 import numpy as np
 
@@ -27,7 +28,20 @@ def figures(plot):
         final = waveform.sample(t, diff, stop)[0]
         times.append(waveform.settling_time(t, diff, start, final, BAND, stop))
     return {"settle_ns": max(times) * 1e9, "settle_fall_ns": times[0] * 1e9,
-            "settle_rise_ns": times[1] * 1e9}
+            "settle_rise_ns": times[1] * 1e9, "overlap_ns": overlap(plot, valid[0]) * 1e9}
+
+
+def overlap(plot, frame_start):
+    """Time that sel1 and sel2 are both on at their handover, negative for a gap."""
+    rises = readout.logic_edges(plot, "v(xdut.sel2)")
+    rises = rises[rises > frame_start]
+    if rises.size == 0:
+        raise waveform.MeasureError("sel2 never rose in the frame")
+    falls = readout.logic_edges(plot, "v(xdut.sel1)", "fall")
+    falls = falls[falls > frame_start]
+    if falls.size == 0:
+        raise waveform.MeasureError("sel1 never fell in the frame")
+    return falls[0] - rises[0]
 
 
 if __name__ == "__main__":

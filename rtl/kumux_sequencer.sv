@@ -37,12 +37,18 @@ module kumux_sequencer #(
 
     // lockup latch
     // the gated clock arrives after clk, so the trigger reaches the gated flops
-    // through a latch that opens only while clk is low, which gives half a period of hold
+    // through a latch that opens only while clk is low, which gives half a period of hold.
+    // it clears with reset, because it feeds wake, which must not wait for clk to fall.
+    // the kit's reset latch is instantiated, since synthesis otherwise gates its enable
+    // with the reset, which timing then treats as a clock gate.
     logic trig_held;
 
-    always_latch begin
-        if (!clk) trig_held = trig_seen;
-    end
+    sky130_fd_sc_hd__dlrtn_1 trigger_latch (
+        .D      (trig_seen),
+        .GATE_N (clk),
+        .RESET_B(reset_sync_n),
+        .Q      (trig_held)
+    );
 
     // clock gate
     // the latch is transparent while clk is low, so a trigger captured at one

@@ -132,3 +132,20 @@ def test_read_error_refuses_a_small_swing():
 def test_sample_outside_record_fails():
     with pytest.raises(waveform.MeasureError):
         waveform.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def select_pair(fall_sel1, rise_sel2):
+    t = np.linspace(0, 40e-9, 4001)
+    edge = 0.1e-9
+    sel1 = 1.8 * np.clip((t - 5e-9) / edge, 0, 1) * np.clip((fall_sel1 - t) / edge + 0.5, 0, 1)
+    sel2 = 1.8 * np.clip((t - rise_sel2) / edge + 0.5, 0, 1)
+    return {"time": t, "v(xdut.sel1)": sel1, "v(xdut.sel2)": sel2}
+
+
+@pytest.mark.parametrize("fall, rise, expected", [(20.3e-9, 20.0e-9, 0.3e-9),
+                                                  (20.0e-9, 20.4e-9, -0.4e-9)])
+def test_select_overlap_and_gap(monkeypatch, fall, rise, expected):
+    from measure import readout, settle
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    monkeypatch.setattr(readout, "RESET_RELEASE", 0.0)
+    assert settle.overlap(select_pair(fall, rise), 1e-9) == pytest.approx(expected, abs=2e-12)

@@ -1,0 +1,25 @@
+kumux model fit: follower and bus static curve, hold switch closed
+.include $header
+.include $netlist
+
+vdda vdda 0 {vdd}
+
+* bench bias, the unit diode that kumux_bias copies
+ibias vdda vbn 10u
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+vin in 0 1.1
+vsmp smp 0 {vddd}
+vsel sel 0 {vddd}
+ven en 0 {vddd}
+xch in smp sel en force sense vbn vdda 0 kumux_channel
+xload force vbn 0 kumux_bus_load
+cforce force 0 80f
+csense sense 0 80f
+
+.save v(in) v(sense)
+.control
+dc vin $low $high $step
+write channel_dc.raw
+.endc
+.end

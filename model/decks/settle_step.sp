@@ -1,0 +1,44 @@
+kumux model: settling step on the transistors, two channels, reference, bus loads and core at 10 pF
+.include $header
+.include $netlist
+
+vdda vdda 0 {vdd}
+iref vdda iref 10u
+vwake wake 0 {vddd}
+
+* sequencer timing with 1 ns edges and 200 ns slots: hold, slot 0 on channel 0 (high),
+* slot 1 on channel 1 (low), slot 2 on channel 0 again; each select falls 0.5 ns after
+* the next one rises (make before break)
+vsmp smp 0 pwl(0 {vddd} 101n {vddd} 102n 0)
+vvalid valid 0 pwl(0 0 110n 0 111n {vddd})
+vsel_ref sel_ref 0 {vddd}
+vsel0 sel0 0 pwl(0 {vddd} 150.5n {vddd} 151.5n 0 350n 0 351n {vddd})
+vsel1 sel1 0 pwl(0 0 150n 0 151n {vddd} 350.5n {vddd} 351.5n 0)
+
+vhigh high 0 1.3
+vlow low 0 0.9
+r0 high in0 1k
+r1 low in1 1k
+rref low in_ref 1k
+xch0 in0 smp sel0 wake force_sig sense_sig vbn vdda 0 kumux_channel
+xch1 in1 smp sel1 wake force_sig sense_sig vbn vdda 0 kumux_channel
+xchref in_ref smp sel_ref wake force_ref sense_ref vbn vdda 0 kumux_channel
+xload_sig force_sig vbn 0 kumux_bus_load
+xload_ref force_ref vbn 0 kumux_bus_load
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
+
+* estimated wire load of each bus, as in kumux
+cwire_force_sig force_sig 0 80f
+cwire_sense_sig sense_sig 0 80f
+cwire_force_ref force_ref 0 80f
+cwire_sense_ref sense_ref 0 80f
+
+cload_sig out_sig 0 10p
+cload_ref out_ref 0 10p
+
+.save v(out_sig) v(out_ref) v(valid) v(sel0) v(sel1)
+.control
+tran 1n 550n 0 1n
+write settle_step.raw
+.endc
+.end

@@ -1,0 +1,136 @@
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build/sequencer/kumux_sequencer.v"
+
+spec = importlib.util.spec_from_file_location("run_flow", ROOT / "flow/run_flow.py")
+run_flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_flow)
+
+
+def kept_netlist(skip=(), swap=None):
+    lines = ["module kumux_sequencer (clk);"]
+    for name, cell in run_flow.KEPT_CELLS.items():
+        if name in skip:
+            continue
+        if swap and name == swap[0]:
+            cell = swap[1]
+        escaped = f"\\{name} " if "[" in name else name
+        lines.append(f" {cell} {escaped} (.A(a),\n    .X(x));")
+    lines.append(" sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk (.A(clk), .X(n));")
+    lines.append("endmodule")
+    return "\n".join(lines)
+
+
+WILDCARD_DEF = """SPECIALNETS 2 ;
+    - VDD ( PIN VDD ) ( * VPB ) ( * VPWR ) + USE POWER
+      + ROUTED met1 480 + SHAPE FOLLOWPIN ( 5520 2720 ) ( 60720 2720 ) ;
+    - VSS ( PIN VSS ) ( * VNB ) ( * VGND ) + USE GROUND ;
+END SPECIALNETS
+"""
+
+
+def listed_def(skip=()):
+    names = [name.replace("[", "\\[").replace("]", "\\]") for name in run_flow.KEPT_CELLS
+             if name not in skip]
+    vdd = " ".join(f"( {name} VPWR ) ( {name} VPB )" for name in names)
+    vss = " ".join(f"( {name} VGND ) ( {name} VNB )" for name in names)
+    return f"SPECIALNETS 2 ;\n    - VDD ( PIN VDD ) {vdd} + USE POWER ;\n" \
+           f"    - VSS ( PIN VSS ) {vss} + USE GROUND ;\nEND SPECIALNETS\n"
+
+
+def fake_run(tmp_path, netlist=None, sdc=None, report=None, final=None, routing=None, layout=None):
+    stage = run_flow.STAGE
+    files = {
+        f"results/{stage}/6_final.def": layout if layout is not None else WILDCARD_DEF,
+        f"results/{stage}/6_final.v": netlist if netlist is not None else kept_netlist(),
+        f"results/{stage}/6_final.sdc": sdc if sdc is not None
+        else "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n",
+        f"reports/{stage}/6_finish.rpt": report if report is not None
+        else "Corner: slow\nworst slack max 1.65\nCorner: fast\n",
+        f"logs/{stage}/6_report.json": json.dumps(final if final is not None else {
+            "finish__timing__setup__ws": 1.65187, "finish__timing__hold__ws": 0.126893}),
+        f"logs/{stage}/5_2_route.json": json.dumps(routing if routing is not None else {
+            "detailedroute__route__drc_errors": 0}),
+    }
+    for name, text in files.items():
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return tmp_path
+
+
+def test_all_kept_cells_found():
+    instances = run_flow.netlist_instances(kept_netlist())
+    assert len(instances) == 36
+    assert run_flow.missing_kept_cells(instances) == []
+
+
+def test_removed_and_resized_cells_reported():
+    text = kept_netlist(skip=["g_select[7].select_delay"],
+                        swap=("smp_driver", "sky130_fd_sc_hd__buf_12"))
+    missing = run_flow.missing_kept_cells(run_flow.netlist_instances(text))
+    assert missing == ["g_select[7].select_delay", "smp_driver"]
+
+
+def test_project_netlist_holds_kept_cells():
+    assert NETLIST.is_file(), "run make sequencer first"
+    instances = run_flow.netlist_instances(NETLIST.read_text())
+    assert run_flow.missing_kept_cells(instances) == []
+
+
+def test_supply_pins_listed_or_wildcard():
+    for text in (WILDCARD_DEF, listed_def()):
+        assert run_flow.unpowered_kept_cells(run_flow.supply_connections(text)) == []
+
+
+def test_unpowered_cell_reported():
+    connections = run_flow.supply_connections(listed_def(skip=["smp_driver"]))
+    assert run_flow.unpowered_kept_cells(connections) == ["smp_driver"]
+
+
+def test_figures_read(tmp_path):
+    assert run_flow.read_results(fake_run(tmp_path)) == (1.65187, 0.126893, 0)
+
+
+@pytest.mark.parametrize("metrics", [{}, {"finish__timing__setup__ws": 1.0},
+                                     {"finish__timing__setup__ws": 1e30, "finish__timing__hold__ws": 0.1},
+                                     {"finish__timing__setup__ws": "1.0", "finish__timing__hold__ws": 0.1}])
+def test_unmeasured_slack_fails(tmp_path, metrics):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_results(fake_run(tmp_path, final=metrics))
+
+
+@pytest.mark.parametrize("change", [
+    {"routing": {}},
+    {"netlist": kept_netlist(skip=["clock_gate"])},
+    {"sdc": "set_timing_derate -late 1.0500\n"},
+    {"report": "Corner: slow\n"},
+    {"layout": listed_def(skip=["clock_gate"])},
+    {"layout": "COMPONENTS 0 ;\nEND COMPONENTS\n"},
+])
+def test_incomplete_run_fails(tmp_path, change):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_results(fake_run(tmp_path, **change))
+
+
+def test_missing_report_fails(tmp_path):
+    fake_run(tmp_path)
+    (tmp_path / "reports" / run_flow.STAGE / "6_finish.rpt").unlink()
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_results(tmp_path)
+
+
+def test_failed_flow_prints_no_figure(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "flow/run_flow.py"), str(tmp_path / "run")],
+                            env=dict(os.environ, FLOW_HOME=str(tmp_path)),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

@@ -93,14 +93,17 @@ The bias slice sits in the middle and the signal and reference buffers are mirro
 | analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_error_amp, kumux_output_stage, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
 | layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, and the driver write_cell.tcl |
 | rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
-| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, and the layout picture script |
+| model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |
+| logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL and the gate netlist |
+| flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints, hooks, the run script and the picture script |
+| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the layout picture script and the datasheet plot script |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurements that the benches' post steps run |
 | tests/ | Python tests, the sequencer's Icarus bench, the test inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the two sign-off configurations (kumux, kind models; kumux_core, kind analog), the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | records/ | recorded output of the runs kept outside CI |
-| doc/ | design review, design notes and plots |
+| doc/ | the datasheet, design review, design notes and plots |
 
 ## Use
 
@@ -112,7 +115,7 @@ make frame   # runs the whole circuit at tt, prints the frame and writes build/f
 make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make test`, `make frame` and the recorded runs install the pinned Python packages of requirements.txt first. `make layout-png` redraws doc/kumux_core_layout.png from the built GDS. Four runs are kept outside CI and write their output to records/:
+`make test`, `make frame` and the recorded runs install the pinned Python packages of requirements.txt first. `make layout-png` redraws doc/kumux_core_layout.png from the built GDS. `make logic` runs the sequencer's bench and reset test through signoff, `make logic-reset` the reset test alone, `make flow` the OpenROAD flow bench, and `make flow-png` the flow followed by doc/sequencer_routed.png. `python3 scripts/datasheet_plots.py build/signoff DIR RUN` draws the datasheet's curves from a run of both configurations. The runs below are kept outside CI and write their output to records/:
 
 | Target | Run |
 |---|---|
@@ -120,6 +123,9 @@ make test    # what CI runs: build from source, the Python tests, signoff run on
 | `make acquire` | a 1.3 V to 0.9 V input step 40 ns before the hold, at tt and ss_cold |
 | `make core-mismatch` | 30 mismatch samples of the stability bench on the extracted core at each corner, Iq of both buffers and phase margin |
 | `make crossings` | the shortest bench of each block (acquire, buffer_dc, stability, overload, powerdown) on the schematic at fs and sf at -20 C and 1.7 V, ff at 85 C and 1.7 V, and passives against transistors |
+| `make noise` | the differential output noise estimate of the datasheet, from ngspice's noise analysis of the tracking circuit, at each corner |
+| `make model-linearity` | the model's static linearity with 5 mV input steps over 0.9 to 1.3 V at each corner, fitted at that corner |
+| `make model-frames` | 3000 random frames on the model at tt, each slot's read against the model's own static transfer |
 
 ## Sign-off
 

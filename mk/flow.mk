@@ -9,5 +9,5 @@ flow: sequencer
 
 # the committed picture of the routed sequencer
 flow-png: flow
-	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} flow/draw_routed.py \
-		$(SEQUENCER_ROUTED) doc/sequencer_routed.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} scripts/layout_png.py \
+		--routed $(SEQUENCER_ROUTED) doc/sequencer_routed.png

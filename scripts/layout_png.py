@@ -1,6 +1,6 @@
 """Draw a GDS layout to a small PNG.
 
-Usage: $PYTHON_EXE scripts/layout_png.py LAYOUT.gds PICTURE.png
+Usage: $PYTHON_EXE scripts/layout_png.py [--routed] LAYOUT.gds PICTURE.png
 """
 
 import os
@@ -9,11 +9,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 800
-
 # sky130 drawing layers from the bottom up: name, layer, datatype,
 # colour and klayout stipple
-LAYERS = [
+DRAWN = (800, [
     ("diff", 65, 20, 0x2e9e3e, 0),
     ("tap", 65, 44, 0x2e9e3e, 0),
     ("poly", 66, 20, 0xd03030, 0),
@@ -23,7 +21,19 @@ LAYERS = [
     ("met3", 70, 20, 0x20a8b0, 5),
     ("met4", 71, 20, 0x8a8a20, 9),
     ("capm", 89, 44, 0xe040a0, 13),
-]
+])
+
+# a routed block: cells dimmed, routing bright
+ROUTED = (700, [
+    ("diff", 65, 20, 0xb8d8b8, 1),
+    ("poly", 66, 20, 0xe0a0a0, 1),
+    ("li1", 67, 20, 0xc8b0e0, 1),
+    ("met1", 68, 20, 0x3070e0, 5),
+    ("met2", 69, 20, 0xe08a20, 0),
+    ("met3", 70, 20, 0x20a8b0, 0),
+    ("met4", 71, 20, 0x8a8a20, 9),
+    ("met5", 72, 20, 0xa040a0, 9),
+])
 
 
 def fail(message):
@@ -31,9 +41,14 @@ def fail(message):
 
 
 def main(argv):
-    if len(argv) != 3:
-        fail("usage: layout_png.py LAYOUT.gds PICTURE.png")
-    source, target = argv[1], argv[2]
+    arguments = argv[1:]
+    width, layers = DRAWN
+    if arguments[:1] == ["--routed"]:
+        width, layers = ROUTED
+        arguments = arguments[1:]
+    if len(arguments) != 2:
+        fail("usage: layout_png.py [--routed] LAYOUT.gds PICTURE.png")
+    source, target = arguments
 
     if not os.path.isfile(source):
         fail(f"{source}: no such file")
@@ -61,7 +76,7 @@ def main(argv):
     view.active_cellview().cell = top
     view.max_hier()
     view.clear_layers()
-    for name, layer, datatype, colour, stipple in LAYERS:
+    for name, layer, datatype, colour, stipple in layers:
         node = lay.LayerPropertiesNode()
         node.name = name
         node.source = f"{layer}/{datatype}@{index + 1}"
@@ -73,9 +88,10 @@ def main(argv):
 
     margin = 0.02 * max(box.width(), box.height())
     frame = box.enlarged(margin, margin)
-    height = max(1, round(WIDTH * frame.height() / frame.width()))
-    view.save_image_with_options(target, WIDTH, height, 0, 1, 0, frame, False)
-    print(f"layout_png: wrote {target} ({WIDTH} x {height} px, cell {top.name})")
+    height = max(1, round(width * frame.height() / frame.width()))
+    view.save_image_with_options(target, width, height, 0, 1, 0, frame, False)
+    print(f"layout_png: wrote {target} ({width} x {height} px, cell {top.name}, "
+          f"{box.width():.1f} x {box.height():.1f} um)")
 
 
 if __name__ == "__main__":

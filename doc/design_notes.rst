@@ -205,7 +205,11 @@ CI over its CPU budget
    nf=10 in the default mode, and 464 uA and 329 uA in the kit's mode, at
    0.9 V on gate and drain. Only the core's schematic has such devices, so
    the schematic records (buffer sweep, crossings) moved and were rerun;
-   the whole-circuit rows run on the extracted core and did not.
+   the whole-circuit rows run on the extracted core and did not. With the model,
+   logic and flow benches added, the clean-clone CI run of commit 78f82e1
+   used 164 CPU minutes and 23 min 10 s on 8 cores. A first attempt at that
+   run, while other simulations shared the machine, had ngspice runs killed
+   for lack of memory: each whole-circuit run holds about 2 GB.
 
 Layout
 ------

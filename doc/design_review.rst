@@ -233,7 +233,7 @@ Review of the first circuit
        delay gates.
      - Bench settle prints overlap_ns, the time that sel1 and sel2 are both
        above half the logic supply at their handover, measured on the
-       transistors: 0.13 ns (ff_hot) to 0.30 ns (ss_cold). The flow script
+       transistors: 0.13 ns (ff_hot) to 0.33 ns (ss_cold). The flow script
        (flow/run_flow.py) sets dont_touch on the 35 kept instances (16
        dlygate4sd1_1, 16 or2_1, buf_8, buf_4 and dlclkp_1) and fails unless
        the final netlist holds each of them, powered. On a copy without
@@ -243,11 +243,16 @@ Review of the first circuit
        with its count of kept cells.
    * - DR15
      - major
-     - A clean-clone CI run took 36 min 50 s on 8 cores and 275 CPU minutes.
+     - A clean-clone CI run took 36 min 50 s on 8 cores and 275 CPU minutes,
+       and the first run with the drawn core 28 min 53 s and 213 CPU minutes.
      - Benches settle and offset read the first frame after the wake instead
        of a second frame, the frame bench re-reads with 75 ns slots, the
-       feedthrough bench reads a quiet twin in one run instead of two, the
        overload and sleep-move cases share one deck that stops after slot 8,
-       and the wake bench's second run stops after slot 0. No row, corner or
-       mismatch sample was dropped.
-     - The CI time of a clean clone, stated in the README.
+       and the wake bench's second run stops after slot 0. The configurations
+       give ngspice the kit's own start-up lines (HSPICE mode), which cut the
+       settle deck from 372 s to 192 s on one thread, and the feedthrough
+       bench became a small-signal run of seconds. No row, corner or mismatch
+       sample was dropped.
+     - The clean-clone CI run of commit 78f82e1, with the model, logic and
+       flow benches added: 23 min 10 s on 8 cores and 164 CPU minutes,
+       stated in the README.

@@ -1,0 +1,376 @@
+Kumux datasheet
+===============
+
+Kumux is a 16-channel sample-and-hold analogue multiplexer for the readout chip
+of a silicon strip tracker, on SKY130 at one 1.8 V supply. Sixteen signal
+channels and one reference channel track their shaper outputs, hold them all on
+a trigger, and are read out one per clock at 20 MHz through two identical
+class-A push-pull buffers into an off-chip ADC. The ADC takes out_sig minus
+out_ref, so pedestal, charge injection and feedthrough that all channels share
+cancel. Between trigger bursts the analogue blocks power down, and the next
+trigger wakes them in time for its own frame.
+
+Features
+--------
+
+* 16 signal channels and a reference channel, each with a 2 pF MIM hold
+  capacitor and an lvt source follower in its own p-well over deep n-well
+* force and sense select switches, so the buffers take their input from a bus
+  that carries no DC current
+* two class-A push-pull buffers, 10 to 20 pF each, settled within 2 mV in
+  35 ns at 10 pF
+* power-down between frames under 10 uA, wake-up from a trigger within 1 us,
+  and a first frame after a wake that reads like an awake one
+* a synthesised sequencer on sky130_fd_sc_hd with make-before-break selects
+* a real-number SystemVerilog model of the analogue path for system benches
+
+Block diagram
+-------------
+
+::
+
+   in[k] -1k-+- kumux_channel (x16) --force--+-- force_sig -- kumux_bus_load -- vss
+             |   sample TG, 2 pF hold,        |
+             |   lvt follower, select TGs     +-- sense_sig -- buffer -- out_sig -- 10 to 20 pF
+   in_ref -1k-- kumux_channel (reference) ---- force_ref -- kumux_bus_load -- vss
+                                         +--- sense_ref -- buffer -- out_ref -- 10 to 20 pF
+   iref (10 uA) -- kumux_bias -- vbn, enabled by wake
+   clk rst_n trig sleep -- kumux_sequencer -- smp, sel[15:0], sel_ref, wake, valid, busy, token_out
+
+The two buffers and the bias slice form kumux_core, the drawn part of the
+design (299.2 um by 128 um).
+
+.. image:: kumux_core_layout.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 24 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - in0 to in15
+     - input
+     - 0.9 to 1.3 V, 1 kOhm source
+     - shaper outputs
+   * - in_ref
+     - input
+     - shaper baseline
+     - reference channel input
+   * - out_sig, out_ref
+     - output
+     - about 0.23 to 0.72 V
+     - buffer outputs, 10 to 20 pF each
+   * - iref
+     - input
+     - 10 uA into the pin
+     - bias reference, to be switched off by the system while wake is low
+   * - clk
+     - input
+     - 1.8 V CMOS, 20 MHz
+     - readout clock
+   * - rst_n
+     - input
+     - 1.8 V CMOS
+     - asynchronous reset, synchronous release; leaves the circuit asleep
+   * - trig
+     - input
+     - 1.8 V CMOS, one clock wide
+     - hold every channel and read one frame
+   * - sleep
+     - input
+     - 1.8 V CMOS
+     - power down after the frame, wake on the next trigger
+   * - busy
+     - output
+     - 1.8 V CMOS
+     - high from the hold to the end of the frame
+   * - valid
+     - output
+     - 1.8 V CMOS
+     - high during slots 0 to 15
+   * - wake
+     - output
+     - 1.8 V CMOS
+     - high while the analogue blocks are powered
+   * - token_out
+     - output
+     - 1.8 V CMOS
+     - high during slot 15, to start a second chip
+   * - vdda, vddd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - analogue and logic supplies
+
+Operation
+---------
+
+While no frame is read, smp is high and every hold capacitor tracks its
+input. A trigger captured at a clock edge makes the next edge the hold: smp
+falls on every channel at once and busy rises. One clock later sel_ref and
+sel[0] rise, so both buses are driven by their channels, and after one more
+(lead-in) clock slot 0 starts with valid. Each slot lasts one clock, 50 ns, and
+the ADC samples the difference of the outputs 35 ns after the slot's select
+edge. Consecutive selects overlap by about one kit delay gate (make before
+break), because an undriven bus would be pulled toward vss. After slot 15 the
+selects fall, smp rises and busy falls. token_out is high during slot 15. A
+trigger that arrives while busy is ignored.
+
+With sleep high at the end of a frame, wake falls and the bias, the bus loads,
+the channels' standby sinks and the buffers turn off. The clock of the frame
+registers is gated, so only the trigger capture and the clock gate stay
+clocked. While asleep each follower's source is tied to its hold node. The edge
+that captures the next trigger raises wake, one clock ahead of the hold, so the
+followers are biased while the hold capacitors still track. The hold then comes
+at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
+(12, 600 ns) after the hold. The system must switch iref with wake.
+
+.. image:: datasheet_timing.png
+
+The timing diagram is the awake frame of the frame bench at tt in the CI run
+of commit 78f82e1 (the second frame of that run), drawn by
+scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
+shows its shape only and is not to scale.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the clean-clone CI run of commit 78f82e1, in which
+both configurations ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
+(1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
+resistors and capacitors low). "Extracted core" means kumux_core simulated
+from its Magic extraction; the channels, bus loads and sequencer are
+schematic. Active power is stated at tt and power-down current at ff_hot,
+where leakage is highest, and the offset at tt over ten mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+   * - Settling within 2 mV, 0.4 V step, 10 pF
+     - at most 35
+     - 15.96
+     - 17.61
+     - 14.95
+     - ns
+     - extracted core, schematic channels
+   * - Settling within 2 mV, 0.4 V step, 20 pF
+     - at most 25 (stretch)
+     - 15.29
+     - 17.05
+     - 14.19
+     - ns
+     - extracted core, schematic channels
+   * - Frame read error at 20 MHz against a settled read
+     - at most 2
+     - 0.0325
+     - 0.03628
+     - 0.01979
+     - mV
+     - extracted core, schematic channels
+   * - Buffer phase margin, 20 pF
+     - at least 55
+     - 74.12
+     - 75.33
+     - 73.55
+     - deg
+     - extracted core
+   * - Output stage current at rest, signal buffer
+     - 0.975 to 2.025
+     - 1.524
+     - 1.363
+     - 1.707
+     - mA
+     - extracted core
+   * - Wake-up to a first sample within 2 mV
+     - at most 1000
+     - 190.9
+     - 208.9
+     - 175.7
+     - ns
+     - extracted core, schematic channels
+   * - First frame after a wake against an awake frame
+     - at most 2
+     - 0.9461
+     - 0.7342
+     - 1.113
+     - mV
+     - extracted core, schematic channels
+   * - Integral nonlinearity, evenly spaced frame
+     - at most 0.5
+     - 0.3308
+     - 0.2652
+     - 0.2623
+     - % of span
+     - extracted core, schematic channels
+   * - Hold feedthrough, 100 kHz to 100 MHz
+     - at most -60 (stretch)
+     - -103.3
+     - -105.3
+     - -101.7
+     - dB
+     - extracted core, schematic channels
+   * - Overload recovery of the next slot
+     - at most 2
+     - 0.1013
+     - 0.09854
+     - 0.1343
+     - mV
+     - extracted core, schematic channels
+   * - Select overlap at the handover
+     - at least 0.05
+     - 0.2111
+     - 0.3292
+     - 0.1252
+     - ns
+     - schematic sequencer cells
+   * - Follower slope at 1.1 V, the model's term
+     - at least 0.95
+     - 0.9817
+     - 0.9815
+     - 0.9818
+     - 
+     - schematic channel, model fit
+   * - Model settling against the transistors
+     - at most 3
+     - 0.536
+     - 0.5739
+     - 0.5405
+     - ns
+     - model and extracted core
+   * - Channel offset sigma, 10 mismatch samples
+     - at most 4
+     - 0.881 to 1.3
+     -
+     -
+     - mV
+     - extracted core, schematic channels
+   * - Active power during readout
+     - at most 12
+     - 9.029
+     -
+     -
+     - mW
+     - extracted core, schematic channels and sequencer
+   * - Power-down current, clock running
+     - at most 10
+     -
+     -
+     - 2.273
+     - uA
+     - extracted core, schematic channels and sequencer
+
+The sequencer, routed by the kit's stock OpenROAD flow, meets setup by
+1.66 ns and hold by 0.141 ns over its slow (ss, 100 C, 1.6 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, with no routing
+violation. Its logic bench around the model counts 0 failures and its reset
+test 0 unknown outputs on the RTL and on the gate netlist.
+
+Typical curves
+--------------
+
+The curves are drawn by scripts/datasheet_plots.py from the run folders of the
+CI run of commit 78f82e1: settling from the settle bench (the rising step of
+slot 2 at 10 and 20 pF), the INL residual from the inl bench, wake-up from both
+runs of the wake bench (buses starting at vss and at vdd), and the loop gain
+of the extracted signal buffer from the stability bench of kumux_core alone.
+
+.. image:: datasheet_settling.png
+
+.. image:: datasheet_inl.png
+
+.. image:: datasheet_wake.png
+
+.. image:: datasheet_loop_gain.png
+
+Noise
+-----
+
+The differential output noise is estimated at 207 uV rms at tt, 181 uV at
+ss_cold and 242 uV at ff_hot, integrated from 1 kHz to 1 GHz (``make noise``,
+records/noise.txt, commit 7ce313e, extracted core). ngspice has no periodic
+noise analysis, so this is an estimate: the noise analysis runs on both
+channels tracking and selected, and the noise of a sampled read is taken as
+that of the tracking circuit. There the 1 kOhm sources through the 2 pF hold
+capacitors give their kT/C, about 45 uV rms a channel, and the followers, the
+bus loads and the buffers give the rest.
+
+Real-number model
+-----------------
+
+model/kumux_model.sv is a real-number SystemVerilog model of the analogue path
+for system benches in Icarus. It takes the sequencer's logic outputs and the
+sixteen input levels, and gives out_sig and out_ref. The hold adds a pedestal
+that is a straight line in the input level, the follower with its bus load
+and the buffer are each a fifth-order static curve, the buffer slews at its
+fitted rates and then settles as a damped pole pair, and the outputs are valid
+a fitted wake time after wake rises. ``python3 -m model.fit`` fits every
+parameter at a corner from short block simulations (DC sweeps of a channel
+with its bus load and of the core, a hold run, a large and a small step of the
+core alone, and a start-up), so no fitted numbers are stored.
+
+The model bench runs that fit and compares the model's settling time with
+that of the transistors on the same step (two channels, the reference, the
+bus loads and the extracted core, driven by sources with 1 ns edges). The
+difference is 0.54 ns at tt, 0.57 ns at ss_cold and 0.54 ns at ff_hot
+(CI run of commit 78f82e1), against a limit of 3 ns. The model's INL on the
+evenly spaced frame is 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %,
+because its pedestal is a straight line. The model's long records (model
+figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)
+give a static INL of 0.134, 0.158 and 0.128 % at tt, ss_cold and ff_hot, and
+over 3000 random frames at tt every slot within 0.0002 mV of the model's own
+static transfer, so in the model every read 35 ns into its slot is settled.
+
+Changes from the 1995 multiplexer
+---------------------------------
+
+Kumux follows the CERN multiplexer described by J. Kaplon in "Fast, low power,
+analogue multiplexer for readout of multichannel electronics" (1995): sample
+and hold channels with source followers on a shared bus, a reference channel
+for a differential output, and a class-A push-pull output buffer controlled by
+two error amplifiers with split Miller compensation (section 2 of that paper).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - 1995 multiplexer
+     - Kumux
+     - Reason
+   * - plus and minus 2 V, 1.2 um n-well CMOS
+     - one 1.8 V supply, SKY130
+     - the target process
+   * - 32 channels
+     - 16 channels
+     - the channel count of the readout chip
+   * - n-well NMOS follower, gain about 0.8
+     - lvt NMOS follower with its body on its source in deep n-well, gain 0.98
+     - no body effect over the input range, so the curve stays close to a
+       line
+   * - NMOS select switch that carries the bus current
+     - separate force and sense transmission gates
+     - the drop across a switch carrying the load current changes with level
+       by more than the INL limit, and the sense bus carries no DC current
+   * - error amplifiers with no stated control of the output current, 5 mA
+       in the output pair
+     - low-gain symmetrical OTAs with an output level set by a replica of the
+       output device, 1.5 mA in the output pair
+     - Iq must not follow the amplifiers' offsets, and the power budget of one
+       1.8 V supply
+   * - Miller capacitors of 1 pF each for 10 pF
+     - 3 pF each with a series nulling resistor, for up to 20 pF
+     - phase margin at 20 pF over the corners
+   * - always powered
+     - power-down between frames and wake on the trigger
+     - the readout chip's average power between trigger bursts

@@ -185,7 +185,8 @@ Review of the first circuit
      - Bench feedthrough is now a small-signal run: the transfer from a held
        input to out_sig - out_ref with both sample switches open, the hold
        nodes held at their levels through 1 GH inductors for the operating
-       point, worst over 100 kHz to 100 MHz. It reads -101.7 to -105.4 dB
+       point, worst over 100 kHz to 100 MHz. In the CI run of commit 78f82e1 it
+       reads -101.7 to -105.4 dB
        (worst at 100 MHz, where the coupling through the switch's gate
        overlap and its driver rises 20 dB a decade). The channel is a
        schematic, so the drain-to-source fringe capacitance of a drawn switch
@@ -222,7 +223,8 @@ Review of the first circuit
      - The model carries fifth-order static curves of the follower with its
        bus load and of the buffer, and a pedestal line, fitted at each corner
        from DC sweeps and a hold run of the blocks. The model bench prints
-       its INL on the evenly spaced frame (0.13 to 0.16 %) beside which the
+       its INL on the evenly spaced frame (0.13 to 0.16 % in the CI run of
+       commit 78f82e1) beside which the
        datasheet puts the transistors' inl bench (0.26 to 0.33 %); the gap is
        mostly the curvature of the pedestal, which the model's line leaves
        out.
@@ -233,7 +235,8 @@ Review of the first circuit
        delay gates.
      - Bench settle prints overlap_ns, the time that sel1 and sel2 are both
        above half the logic supply at their handover, measured on the
-       transistors: 0.13 ns (ff_hot) to 0.33 ns (ss_cold). The flow script
+       transistors: 0.13 ns (ff_hot) to 0.33 ns (ss_cold) in the CI run of
+       commit 78f82e1. The flow script
        (flow/run_flow.py) sets dont_touch on the 35 kept instances (16
        dlygate4sd1_1, 16 or2_1, buf_8, buf_4 and dlclkp_1) and fails unless
        the final netlist holds each of them, powered. On a copy without

@@ -2,9 +2,7 @@ kumux feedthrough: held input to the differential output, sample switches open
 * small-signal transfer at the hold operating point, so no simulator tolerance sets a floor
 .param cload=10p
 
-vdda vdda 0 {vdd}
-ven en 0 {vddd}
-iref vdda iref 10u
+.include benches/readout_path.spice
 
 * both channels holding and selected
 vsmp smp 0 0
@@ -22,19 +20,6 @@ lhold xch.hold hold_level 1g
 vhold hold_level 0 1.1
 lhold_ref xchref.hold base_level 1g
 vhold_ref base_level 0 0.9
-
-xch in smp sel en force_sig sense_sig vbn vdda 0 kumux_channel
-xchref in_ref smp sel en force_ref sense_ref vbn vdda 0 kumux_channel
-xload_sig force_sig vbn 0 kumux_bus_load
-xload_ref force_ref vbn 0 kumux_bus_load
-cwire_force_sig force_sig 0 80f
-cwire_sense_sig sense_sig 0 80f
-cwire_force_ref force_ref 0 80f
-cwire_sense_ref sense_ref 0 80f
-
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda vdda 0 kumux_core
-cload_sig out_sig 0 {cload}
-cload_ref out_ref 0 {cload}
 
 .control
 set num_threads=1

@@ -257,5 +257,6 @@ Review of the first circuit
        bench became a small-signal run of seconds. No row, corner or mismatch
        sample was dropped.
      - The clean-clone CI run of commit 78f82e1, with the model, logic and
-       flow benches added: 23 min 10 s on 8 cores and 164 CPU minutes,
-       stated in the README.
+       flow benches added: 23 min 10 s on 8 cores and 164 CPU minutes, and
+       the run of commit 4ecf987: 24 min 5 s and 170 CPU minutes, both stated
+       in the README.

@@ -142,4 +142,4 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
 | signoff/kumux.toml | models | every whole-circuit row, with the channels, bus loads and sequencer as schematic and kumux_core from its extraction, the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
-The clean-clone run of `.ci/run` on commit 78f82e1 (empty HOME, shared/ beside it) took 23 min 10 s on 8 cores and used 164 CPU minutes (162 user, 2 system), inside the 30 minutes and 180 CPU minutes that CI aims at; on a 2-core machine that work would take about 82 minutes (an estimate from the CPU time, not a run). Each whole-circuit ngspice run holds about 2 GB, so the 8 runs in parallel need about 16 GB of memory. The first CI run with the drawn core used 213 CPU minutes; the kit's own ngspice start-up lines, now given in each configuration's `[spice] init`, cut the settle deck from 372 s to 192 s on one thread, as the design notes describe.
+The clean-clone run of `.ci/run` on commit 78f82e1 (empty HOME, shared/ beside it) took 23 min 10 s on 8 cores and used 164 CPU minutes (162 user, 2 system). A second clean-clone run on commit 4ecf987, after the feedthrough and noise decks were given one shared fixture, ended SIGNOFF PASS for both configurations with the same results table, in 24 min 5 s on 8 cores and 170 CPU minutes (168 user, 2 system). Both are inside the 30 minutes and 180 CPU minutes that CI aims at; on a 2-core machine that work would take about 85 minutes (an estimate from the CPU time, not a run). Each whole-circuit ngspice run holds about 2 GB, so the 8 runs in parallel need about 16 GB of memory. The first CI run with the drawn core used 213 CPU minutes; the kit's own ngspice start-up lines, now given in each configuration's `[spice] init`, cut the settle deck from 372 s to 192 s on one thread, as the design notes describe.

@@ -1,4 +1,4 @@
-.subckt kumux_channel in smp sel en force sense vbn vdda vss
+.subckt kumux_channel in smp sel en force sense hold vbn vdda vss
 
 * sample switch
 * lvt nmos at w/l 100 gives 1.0 kohm at ss, -20 c, 1.7 v with a 0.9 V input, where a regular one gives 9.5 kohm
@@ -12,19 +12,15 @@ XMDN hold smp_c hold vss sky130_fd_pr__nfet_01v8_lvt W=7.5 L=0.15 as=2.18 ad=2.1
 XMDP hold smp_t hold vdda sky130_fd_pr__pfet_01v8 W=12 L=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * hold capacitor
-* 2 pF
-XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 2 pF as four 15.8 um units, because the kit's generator draws at most 30 um a side
+XCH1 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCH2 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCH3 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCH4 hold vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * source follower in its own p-well
 * w*l of 25 um2, above the 10 um2 that holds the threshold sigma to 1.7 mV
 XMF vdda hold src src sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 as=14.5 ad=14.5 ps=100.58 pd=100.58
-
-* well junctions
-* the kit's well diodes divide a near-zero series resistance by the area, which leaves ngspice
-* with microampere current errors and stalled time steps, so each junction (p-well 150 um2 and
-* 50 um, deep n-well 240 um2 and 62 um) is given as the sidewall of equal zero-bias capacitance
-XDPW src vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=206
-XDNW vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=84
 
 * standby sink
 * one unit mirror device, 10 uA

@@ -15,16 +15,17 @@ vbase base 0 0.9
 rbase base in_ref 1k
 
 * the hold nodes float, so each is held at its level through an inductor that is a short
-* at dc and over 1e14 ohm at 100 khz, where the hold capacitor is under 1 megohm
-lhold xch.hold hold_level 1g
+* at dc and over 1e14 ohm at 100 khz, where the hold capacitor is under 1 megohm; the inductor
+* reaches each hold node as the array's net, which a channel brings out on its hold port
+lhold xarray.hold0 hold_level 1g
 vhold hold_level 0 1.1
-lhold_ref xchref.hold base_level 1g
+lhold_ref xarray.hold_ref base_level 1g
 vhold_ref base_level 0 0.9
 
 .control
 set num_threads=1
 op
-let held = v(xch.hold)
+let held = v(xarray.hold0)
 echo "held_v = $&held"
 
 ac dec 20 100k 100meg

@@ -1,13 +1,14 @@
-* one signal channel and the reference channel on their buses, with the bus loads,
-* wire loads and the core; the deck drives smp, sel, in and in_ref
+* channel 0 and the reference channel selected on their buses, the other channels
+* deselected at 1.1 V, with the wire loads and the core; the deck drives smp, sel, in and in_ref
 vdda vdda 0 {vdd}
 ven en 0 {vddd}
 iref vdda iref 10u
+vrest rest 0 1.1
+voff off 0 0
 
-xch in smp sel en force_sig sense_sig vbn vdda 0 kumux_channel
-xchref in_ref smp sel en force_ref sense_ref vbn vdda 0 kumux_channel
-xload_sig force_sig vbn 0 kumux_bus_load
-xload_ref force_ref vbn 0 kumux_bus_load
+xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
++ smp sel off off off off off off off off off off off off off off off sel
++ en force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 cwire_force_sig force_sig 0 80f
 cwire_sense_sig sense_sig 0 80f
 cwire_force_ref force_ref 0 80f

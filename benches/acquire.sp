@@ -11,28 +11,32 @@ rsrc src in 1k
 
 vsmp smp 0 pwl(0 {vddd} 100n {vddd} 100.1n 0)
 ven en 0 {vddd}
-vsel sel 0 0
-cforce force 0 80f
-csense sense 0 80f
-xdut in smp sel en force sense vbn vdda 0 kumux_channel
 
-* same channel with a settled 0.9 V input, for the pedestal alone
+* channel 0 and the reference channel, each selected onto its loaded bus as in a read;
+* the reference holds a settled 0.9 V, for the pedestal alone
 vstill still 0 0.9
-rstill still in2 1k
-cforce2 force2 0 80f
-csense2 sense2 0 80f
-xstill in2 smp sel en force2 sense2 vbn vdda 0 kumux_channel
+rstill still in_ref 1k
+vrest rest 0 0.9
+voff off 0 0
+von on 0 {vddd}
+xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
++ smp on off off off off off off off off off off off off off off off on
++ en force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
+cwire_force_sig force_sig 0 80f
+cwire_sense_sig sense_sig 0 80f
+cwire_force_ref force_ref 0 80f
+cwire_sense_ref sense_ref 0 80f
 
 .control
-save v(xdut.hold) v(xstill.hold) v(in)
+save v(xarray.hold0) v(xarray.hold_ref) v(in)
 tran 0.05n 140n
 
 * tracking time constant from the 10 % and 1 % points of the step
-meas tran t10 when v(xdut.hold)=0.94 fall=1
-meas tran t01 when v(xdut.hold)=0.904 fall=1
+meas tran t10 when v(xarray.hold0)=0.94 fall=1
+meas tran t01 when v(xarray.hold0)=0.904 fall=1
 let tau = (t01-t10)/ln(10)*1e9
-meas tran held find v(xdut.hold) at=130n
-meas tran still find v(xstill.hold) at=130n
+meas tran held find v(xarray.hold0) at=130n
+meas tran still find v(xarray.hold_ref) at=130n
 let error = (held-0.9)*1e3
 let pedestal = (still-0.9)*1e3
 let settling = (held-still)*1e3

@@ -26,6 +26,7 @@ ORDER = 5
 CURVE_TOLERANCE = 100e-6
 
 PEDESTAL_LEVELS = (0.9, 1.0, 1.1, 1.2, 1.3)
+PEDESTAL_FIRST, PEDESTAL_SLOT, PEDESTAL_OVERLAP = 150e-9, 100e-9, 0.5e-9
 SMALL_STEP = 20e-3
 BAND = 2e-3
 
@@ -52,24 +53,27 @@ def follower_curve(folder):
 
 
 def pedestal_line(folder):
-    """Pedestal against level, one channel copy a level.
+    """Pedestal against level, one channel a level.
 
-    Each copy is read while selected onto its loaded bus, one clock after the hold, because
-    the follower's extra 200 uA then pulls its source down and the gate capacitance carries
+    Each channel is read at the end of its own select onto the loaded bus, because the
+    follower's extra 200 uA then pulls its source down and the gate capacitance carries
     about 9 mV (at tt) of that into the hold node, which every read sees.
     """
-    copies = []
-    for k, level in enumerate(PEDESTAL_LEVELS):
-        copies.append(f"vsrc{k} src{k} 0 {level}\nrsrc{k} src{k} in{k} 1k\n"
-                      f"xch{k} in{k} smp sel en force{k} sense{k} vbn vdda 0 kumux_channel\n"
-                      f"xload{k} force{k} vbn 0 kumux_bus_load\n"
-                      f"cforce{k} force{k} 0 80f\ncsense{k} sense{k} 0 80f\n")
-    saves = " ".join(f"v(xch{k}.hold)" for k in range(len(PEDESTAL_LEVELS)))
-    spice.run(folder, "pedestal", copies="\n".join(copies) + f"\n.save {saves}")
-    stop = 250e-9
-    names = [f"v(xch{k}.hold)" for k in range(len(PEDESTAL_LEVELS))]
+    count = len(PEDESTAL_LEVELS)
+    inputs = [f"vsrc{k} src{k} 0 {level}\nrsrc{k} src{k} in{k} 1k" for k, level in enumerate(PEDESTAL_LEVELS)]
+    selects = []
+    for k in range(count):
+        on = PEDESTAL_FIRST + k * PEDESTAL_SLOT
+        off = on + PEDESTAL_SLOT + PEDESTAL_OVERLAP
+        selects.append(f"vsel{k} sel{k} 0 pwl(0 0 {ns(on)} 0 {ns(on + 1e-9)} {{vddd}} "
+                       f"{ns(off)} {{vddd}} {ns(off + 1e-9)} 0)")
+    stop = PEDESTAL_FIRST + count * PEDESTAL_SLOT
+    names = [f"v(xarray.hold{k})" for k in range(count)]
+    spice.run(folder, "pedestal", inputs="\n".join(inputs), selects="\n".join(selects),
+              saves=" ".join(names), stop=ns(stop))
     plot = spice.read(Path(folder) / "pedestal.raw", names, stop=stop)
-    held = [waveform.sample(plot["time"], plot[name], stop - FINAL_MARGIN)[0] for name in names]
+    held = [waveform.sample(plot["time"], plot[name], PEDESTAL_FIRST + (k + 1) * PEDESTAL_SLOT - FINAL_MARGIN)[0]
+            for k, name in enumerate(names)]
     offset, slope, residual = fitting.pedestal(PEDESTAL_LEVELS, held, HOLD_REFERENCE)
     return offset, slope, {"pedestal_residual_uv": residual * 1e6}
 

@@ -10,12 +10,20 @@ xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.
 
 vin in 0 1.1
 vsmp smp 0 {vddd}
-vsel sel 0 {vddd}
 ven en 0 {vddd}
-xch in smp sel en force sense vbn vdda 0 kumux_channel
-xload force vbn 0 kumux_bus_load
+vrest rest 0 1.1
+vbase base 0 0.9
+voff off 0 0
+von on 0 {vddd}
+
+* channel 0 selected onto its loaded bus, the others deselected
+xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest base
++ smp on off off off off off off off off off off off off off off off on
++ en force sense force_ref sense_ref vbn vdda 0 kumux_array
 cforce force 0 80f
 csense sense 0 80f
+cforce_ref force_ref 0 80f
+csense_ref sense_ref 0 80f
 
 .save v(in) v(sense)
 .control

@@ -20,11 +20,11 @@ vlow low 0 0.9
 r0 high in0 1k
 r1 low in1 1k
 rref low in_ref 1k
-xch0 in0 smp sel0 wake force_sig sense_sig vbn vdda 0 kumux_channel
-xch1 in1 smp sel1 wake force_sig sense_sig vbn vdda 0 kumux_channel
-xchref in_ref smp sel_ref wake force_ref sense_ref vbn vdda 0 kumux_channel
-xload_sig force_sig vbn 0 kumux_bus_load
-xload_ref force_ref vbn 0 kumux_bus_load
+vrest rest 0 0.9
+voff off 0 0
+xarray in0 in1 rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
++ smp sel0 sel1 off off off off off off off off off off off off off off sel_ref
++ wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
 
 * estimated wire load of each bus, as in kumux

@@ -12,7 +12,7 @@ module kumux_logic_tb;
     localparam real PERIOD = 50.0;
     localparam real ADC_DELAY = 35.0;
     localparam int PATTERNS = 3;
-    localparam int MAX_READS = 2048;
+    localparam int MAX_READS = 4096;
 
     // expected level and band
     // The model's follower, bus and buffer curves are fitted and not affine, so the expected
@@ -216,10 +216,20 @@ module kumux_logic_tb;
 
     // one frame
     // Edge 0 captures the trigger. The hold is edge 1, the selects start at edge 2, slot 0 at
-    // edge start and the frame ends at edge stop. Extra triggers are captured at the edges set
-    // in busy_triggers. With chain set, a trigger is captured at the end edge and the task
-    // returns there, so the next frame is run with captured set. With stop_at set, the task
-    // returns at that edge, without slot reads, so that a reset can follow.
+    // edge start and busy falls at edge stop. Extra triggers are captured at the edges set in
+    // busy_triggers, and every one up to stop must be ignored. With chain set, the next frame's
+    // trigger is captured at stop + 1 and the task returns there, so the next frame is run with
+    // captured set. With stop_at set, the task returns at that edge, without slot reads, so
+    // that a reset can follow.
+    function automatic int frame_stop(bit asleep);
+        return (asleep ? 1 + WAKE_CYCLES : 3) + 16;
+    endfunction
+
+    function automatic string frame_kind(bit asleep);
+        if (asleep) return "asleep";
+        return "awake";
+    endfunction
+
     task automatic run_frame(int pattern, bit asleep, bit sleep_at_end,
                              logic [63:0] busy_triggers = '0, int sleep_edge = 0,
                              bit captured = 1'b0, bit chain = 1'b0, int next_pattern = 0,
@@ -232,8 +242,8 @@ module kumux_logic_tb;
         string what;
 
         start = asleep ? 1 + WAKE_CYCLES : 3;
-        stop = start + 16;
-        last = stop_at >= 0 ? stop_at : chain ? stop : stop + 2;
+        stop = frame_stop(asleep);
+        last = stop_at >= 0 ? stop_at : chain ? stop + 1 : stop + 2;
 
         if (!captured) begin
             @(negedge clk);
@@ -248,10 +258,11 @@ module kumux_logic_tb;
         for (int n = 1; n <= last; n++) begin
             @(negedge clk);
             if (n == 2) apply_pattern((pattern + 1) % PATTERNS);
-            if (n == sleep_edge) sleep = sleep_at_end;
-            if (busy_triggers[n] || (chain && n == stop)) begin
+            if (n == sleep_edge || (captured && sleep_edge == 0 && n == 1)) sleep = sleep_at_end;
+            if (busy_triggers[n]) trig = 1'b1;
+            if (chain && n == stop + 1) begin
                 trig = 1'b1;
-                if (chain && n == stop) apply_pattern(next_pattern);
+                apply_pattern(next_pattern);
             end
             next_edge();
             trig = 1'b0;
@@ -260,10 +271,12 @@ module kumux_logic_tb;
             if (n >= 2 && n <= start) want_sel[0] = 1'b1;
             for (int k = 1; k < 16; k++)
                 if (n == start + k) want_sel[k] = 1'b1;
-            want_wake = n < stop ? 1'b1 : !sleep_at_end;
-            what = $sformatf("%s frame, edge %0d", asleep ? "asleep" : "awake", n);
+            want_wake = n < stop || (chain && n == stop + 1) ? 1'b1 : !sleep_at_end;
+            what = $sformatf("%s frame, edge %0d", frame_kind(asleep), n);
             expect_outputs(what, !(n >= 1 && n < stop), want_sel, n >= 2 && n < stop, want_wake,
                            n >= start && n < stop, n >= 1 && n < stop, n == start + 15);
+
+            if (n == stop) gated_edges = 0;
 
             if (stop_at < 0 && n >= start && n < stop) begin
                 request_pattern = pattern;
@@ -271,6 +284,55 @@ module kumux_logic_tb;
                 -> read_request;
             end
         end
+
+        // no gated clock edge once a frame has ended asleep
+        if (sleep_at_end && !chain && last > stop) begin
+            checks++;
+            if (gated_edges != 0)
+                fail($sformatf("%s frame: %0d gated clock edges after it ended asleep",
+                               frame_kind(asleep), gated_edges));
+        end
+    endtask
+
+    // triggers while busy, one per frame
+    // Each frame has one trigger captured at one edge from the hold to the fall of busy, which
+    // must be ignored, and its successor's trigger captured at the next edge after busy fell.
+    // Sleep at the end follows the frame kind, or alternates between an awake frame that ends
+    // asleep and an asleep frame that ends awake. The last frame has no extra trigger and ends
+    // with sleep_after.
+    task automatic sweep_busy_triggers(bit first_asleep, bit alternate, bit sleep_after);
+        bit          asleep;
+        bit          sleep_at_end;
+        int          frames;
+        int          trigger_edge;
+        int          stop;
+        logic [63:0] covered [0:1];
+
+        frames = alternate ? 2 * frame_stop(1'b1) : frame_stop(first_asleep);
+        covered[0] = '0;
+        covered[1] = '0;
+        asleep = first_asleep;
+
+        for (int frame = 0; frame < frames; frame++) begin
+            sleep_at_end = alternate ? !asleep : asleep;
+            stop = frame_stop(asleep);
+            trigger_edge = alternate ? frame / 2 + 1 : frame + 1;
+            if (trigger_edge <= stop) covered[asleep][trigger_edge] = 1'b1;
+            run_frame(frame % PATTERNS, asleep, sleep_at_end,
+                      .busy_triggers(trigger_edge <= stop ? 64'b1 << trigger_edge : '0),
+                      .captured(frame > 0), .chain(1'b1), .next_pattern((frame + 1) % PATTERNS));
+            asleep = sleep_at_end;
+        end
+        run_frame(frames % PATTERNS, asleep, sleep_after, .captured(1'b1));
+
+        // every edge of each frame kind in the sweep
+        for (int kind = 0; kind < 2; kind++)
+            if (alternate || kind == first_asleep) begin
+                checks++;
+                if (covered[kind] != ((64'b1 << (frame_stop(kind) + 1)) - 2))
+                    fail($sformatf("sweep of %s frames covered edges %b", frame_kind(kind),
+                                   covered[kind]));
+            end
     endtask
 
     // asleep and idle for a number of edges, with the gated clock still
@@ -406,6 +468,9 @@ module kumux_logic_tb;
 
     initial begin
         $display("logic bench, WAKE_CYCLES = %0d", WAKE_CYCLES);
+        checks++;
+        if (frame_stop(1'b1) + 2 > 63)
+            fail($sformatf("a frame of %0d edges does not fit the trigger masks", frame_stop(1'b1) + 2));
         calibrate();
         apply_pattern(0);
 
@@ -427,14 +492,28 @@ module kumux_logic_tb;
         run_frame(2, 1'b0, 1'b0);
         stay_awake("awake", 1);
 
+        // a trigger captured alone at the edge where busy falls is ignored
+        run_frame(0, 1'b0, 1'b0, .busy_triggers(64'b1 << frame_stop(1'b0)));
+        stay_awake("awake after a trigger at the end edge", 2);
+        run_frame(1, 1'b0, 1'b1, .busy_triggers(64'b1 << frame_stop(1'b0)));
+        stay_asleep("asleep after a trigger at the end edge of an awake frame", 4);
+        run_frame(2, 1'b1, 1'b1, .busy_triggers(64'b1 << frame_stop(1'b1)));
+        stay_asleep("asleep after a trigger at the end edge of an asleep frame", 4);
+        run_frame(0, 1'b1, 1'b0, .busy_triggers(64'b1 << frame_stop(1'b1)));
+        stay_awake("awake after a trigger at the end edge of an asleep frame", 2);
+
         if (!WAKE_ONLY) begin
             // triggers while busy: at the hold, the lead-in, slot 0, slot 7 and slot 15
             run_frame(0, 1'b0, 1'b0, .busy_triggers((64'b1 << 1) | (64'b1 << 10)));
             run_frame(1, 1'b0, 1'b0, .busy_triggers((64'b1 << 2) | (64'b1 << 3) | (64'b1 << 18)));
 
-            // a trigger captured at the end edge starts the next frame at once
-            run_frame(2, 1'b0, 1'b0, .chain(1'b1), .next_pattern(0));
+            // a trigger held over the end edge is ignored there and counts one edge later
+            run_frame(2, 1'b0, 1'b0, .busy_triggers(64'b1 << frame_stop(1'b0)), .chain(1'b1),
+                      .next_pattern(0));
             run_frame(0, 1'b0, 1'b0, .captured(1'b1));
+
+            // a trigger at every edge of a frame, awake frames
+            sweep_busy_triggers(1'b0, 1'b0, 1'b0);
 
             // sleep is taken at the end edge, whatever its level at the trigger
             sleep = 1'b1;
@@ -451,6 +530,12 @@ module kumux_logic_tb;
         // triggers in the wake count and in slot 15 of a wake frame
         run_frame(0, 1'b1, 1'b1, .busy_triggers((64'b1 << 4) | (64'b1 << (WAKE_CYCLES + 16))));
         stay_asleep("asleep after triggers while busy", 4);
+
+        // a trigger at every edge of a frame, asleep frames, then alternating with awake frames
+        // that end asleep
+        sweep_busy_triggers(1'b1, 1'b0, 1'b1);
+        sweep_busy_triggers(1'b1, 1'b1, 1'b1);
+        stay_asleep("asleep after the sweeps", 4);
 
         // reset in every state
         run_frame(1, 1'b1, 1'b0, .stop_at(4));
@@ -489,8 +574,8 @@ module kumux_logic_tb;
 
     // limit by simulated time
     initial begin
-        #200us;
-        fail("bench limit of 200 us reached");
+        #500us;
+        fail("bench limit of 500 us reached");
         $display("failed checks %0d of %0d", failures, checks);
         $fatal(1, "logic bench ran out of time");
     end

@@ -28,11 +28,15 @@ module kumux_sequencer #(
     assign reset_sync_n = reset_pipe[1];
 
     // trigger capture, free-running clock
+    // a trigger is dropped here while busy is high, including at the edge where busy falls,
+    // because the sender saw busy high. masking it in IDLE instead would leave a captured
+    // trigger on wake for half a clock after a frame that ends asleep.
     logic trig_seen;
+    logic hold_reg;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) trig_seen <= 1'b0;
-        else               trig_seen <= trig;
+        else               trig_seen <= trig & ~hold_reg;
     end
 
     // lockup latch
@@ -73,7 +77,6 @@ module kumux_sequencer #(
     logic [COUNT_BITS-1:0] lead_count;
     logic [3:0]            slot;
     logic [15:0]           slot_select;
-    logic                  hold_reg;
     logic                  sel_ref_reg;
     logic                  valid_reg;
     logic                  token_reg;
@@ -167,17 +170,11 @@ module kumux_sequencer #(
     // the sleep ties open while the hold capacitors still track, and most of the
     // followers' gate charge comes from the inputs, as in an awake frame. trig_held
     // bridges the capturing flop's fall and wake_reg's rise at the hold edge, so the or
-    // has no glitch. asleep_seen lags wake_reg by a clock, so a trigger ignored in the
-    // last slot cannot raise wake after the frame.
-    logic asleep_seen;
+    // has no glitch. the capture is masked while busy, so at the end of a frame only
+    // wake_reg holds wake up, and it falls cleanly when sleep is high.
     logic wake_early;
 
-    always_ff @(posedge clk or negedge reset_sync_n) begin
-        if (!reset_sync_n) asleep_seen <= 1'b1;
-        else               asleep_seen <= !wake_reg;
-    end
-
-    assign wake_early = wake_reg | (asleep_seen & (trig_seen | trig_held));
+    assign wake_early = wake_reg | trig_seen | trig_held;
 
     (* keep *)
     sky130_fd_sc_hd__buf_4 wake_driver (

@@ -107,25 +107,35 @@ module sequencer_tb;
         expect_bit("gated clock still", gated_edges == 0, 1'b1);
     endtask
 
-    task automatic check_frame(bit asleep, bit sleep_at_end, int busy_trig_slot = -1);
+    // busy_trig_slot 16 is the edge where busy falls. With chain set, the next frame's trigger
+    // is captured one edge later and the check ends there, and that frame is checked with
+    // captured set.
+    task automatic check_frame(bit asleep, bit sleep_at_end, int busy_trig_slot = -1,
+                               bit captured = 1'b0, bit chain = 1'b0);
         int select_start;
         int start;
         int stop;
+        int last;
         logic [15:0] want_sel;
 
         select_start = 2;
         start = asleep ? 1 + WAKE : 3;
         stop  = start + 16;
+        last  = chain ? stop + 1 : stop + 2;
 
-        @(negedge clk);
-        trig  = 1'b1;
-        sleep = sleep_at_end;
-        next_edge();
-        trig = 1'b0;
-        expect_idle(1'b1);
+        if (captured) begin
+            sleep = sleep_at_end;
+        end else begin
+            @(negedge clk);
+            trig  = 1'b1;
+            sleep = sleep_at_end;
+            next_edge();
+            trig = 1'b0;
+            expect_idle(1'b1);
+        end
 
-        for (int n = 1; n <= stop + 2; n++) begin
-            if (busy_trig_slot >= 0 && n == start + busy_trig_slot) begin
+        for (int n = 1; n <= last; n++) begin
+            if ((busy_trig_slot >= 0 && n == start + busy_trig_slot) || (chain && n == stop + 1)) begin
                 @(negedge clk);
                 trig = 1'b1;
                 next_edge();
@@ -148,7 +158,7 @@ module sequencer_tb;
                 if (errors < 20) $display("%0t: edge %0d sel is %h, expected %h", $time, n, sel, want_sel);
                 errors++;
             end
-            expect_bit("wake", wake, n < stop ? 1'b1 : !sleep_at_end);
+            expect_bit("wake", wake, n < stop || (chain && n == stop + 1) ? 1'b1 : !sleep_at_end);
         end
     endtask
 
@@ -222,6 +232,25 @@ module sequencer_tb;
 
         check_frame(1'b1, 1'b1, 15);
         close_test("trigger in the last slot is ignored");
+
+        // triggers captured at the edge where busy falls
+        check_frame(1'b1, 1'b1, 16);
+        expect_asleep(4);
+        close_test("trigger at the end edge of an asleep frame is ignored, wake stays low");
+
+        check_frame(1'b1, 1'b1, 16, .chain(1'b1));
+        check_frame(1'b1, 1'b0, .captured(1'b1));
+        close_test("trigger held over the end edge of an asleep frame counts one edge later");
+
+        check_frame(1'b0, 1'b0, 16);
+        repeat (4) next_edge();
+        expect_idle(1'b1);
+        close_test("trigger at the end edge of an awake frame is ignored");
+
+        check_frame(1'b0, 1'b0, 16, .chain(1'b1));
+        check_frame(1'b0, 1'b1, .captured(1'b1));
+        expect_asleep(4);
+        close_test("trigger held over the end edge of an awake frame counts one edge later");
 
         checking_x = 1'b0;
         expect_bit("no unknown output", unknown == 0, 1'b1);

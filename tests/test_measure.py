@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import raw, waveform
+from measure import offset, raw, readout, waveform
 
 TAU = 2e-9
 STEP = 0.4
@@ -149,3 +149,82 @@ def test_select_overlap_and_gap(monkeypatch, fall, rise, expected):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     monkeypatch.setattr(readout, "RESET_RELEASE", 0.0)
     assert settle.overlap(select_pair(fall, rise), 1e-9) == pytest.approx(expected, abs=2e-12)
+
+
+SLOT = 50e-9
+OFFSETS = np.array([1.2, -0.4, 0.9, 2.1, -1.3, 0.2, 1.7, 0.6,
+                    -0.8, 1.1, 0.3, 2.4, -0.1, 0.8, 1.5, 0.4]) * 1e-3
+
+
+def offset_plot(offsets=OFFSETS, stop=900e-9):
+    """Selects as the offset deck drives them, out_sig - out_ref settling to each slot's offset."""
+    t = np.arange(0, stop, 0.1e-9)
+    slot0 = 105e-9
+    rises = slot0 + SLOT * np.arange(16)
+    rises[0] = slot0 - SLOT
+    data = {"time": t}
+    for k, rise in enumerate(rises):
+        fall = rises[k + 1] + 0.4e-9 if k < 15 else np.inf
+        on = np.clip((t - rise) / 1e-9 + 0.5, 0, 1) * np.clip((fall - t) / 1e-9 + 0.5, 0, 1)
+        data[f"v(sel{k})"] = 1.8 * on
+    # each handover kicks the difference 50 mV, and the lead-in heads for -20 mV
+    difference = np.zeros_like(t)
+    targets = [-20e-3, *offsets]
+    for start, target in zip([rises[0], slot0, *rises[1:]], targets):
+        inside = t >= start
+        difference[inside] = target + 50e-3 * np.exp(-(t[inside] - start) / 2e-9)
+    data["v(out_ref)"] = np.full_like(t, 0.48)
+    data["v(out_sig)"] = 0.48 + difference
+    return raw.Plot("test", "tran", list(data), data)
+
+
+@pytest.fixture
+def logic_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+
+
+def test_offset_spread_and_mean(logic_supply):
+    figures = offset.figures(offset_plot())
+    assert figures["sigma_mv"] == pytest.approx(np.std(OFFSETS, ddof=1) * 1e3, rel=1e-3)
+    assert figures["mean_mv"] == pytest.approx(np.mean(OFFSETS) * 1e3, rel=1e-3)
+
+
+def test_offset_slot_0_starts_after_the_lead_in(logic_supply):
+    starts = offset.slot_starts(offset_plot())
+    assert starts[0] == pytest.approx(105e-9, abs=0.1e-9)
+    assert np.diff(starts) == pytest.approx(np.full(15, SLOT), abs=0.1e-9)
+
+
+def test_offset_of_a_reversed_row(logic_supply):
+    figures = offset.figures(offset_plot(-OFFSETS[::-1]))
+    assert figures["sigma_mv"] == pytest.approx(np.std(OFFSETS, ddof=1) * 1e3, rel=1e-3)
+    assert figures["mean_mv"] == pytest.approx(-np.mean(OFFSETS) * 1e3, rel=1e-3)
+
+
+def test_offset_run_stopped_before_the_last_read_fails(logic_supply):
+    with pytest.raises(waveform.MeasureError):
+        offset.figures(offset_plot(stop=885e-9))
+
+
+def test_offset_missing_select_edge_fails(logic_supply):
+    plot = offset_plot()
+    plot.data["v(sel9)"] = np.zeros_like(plot["time"])
+    with pytest.raises(waveform.MeasureError):
+        offset.figures(plot)
+
+
+def test_offset_missing_raw_file_fails(logic_supply, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        readout.main(offset.figures, "offset.raw")
+    assert stop.value.code == 1
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_offset_truncated_raw_file_fails(rc_step, logic_supply, monkeypatch, tmp_path, index):
+    data = rc_step[index].read_bytes()
+    (tmp_path / "offset.raw").write_bytes(data[: len(data) // 2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        readout.main(offset.figures, "offset.raw")
+    assert stop.value.code == 1

@@ -3,7 +3,8 @@ PYTHON ?= python3
 # the recorded runs pipe through tee, and a failed run must still fail the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-JOBS ?= $(shell nproc)
+# at most eight simulations at once, about 2 GB each
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 

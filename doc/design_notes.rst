@@ -15,10 +15,37 @@ Kit well diodes stop the simulator
    area in square microns, so a diode given its real area (150 um2 of p-well)
    gets a resistance of picohms. Two or more channels then stopped with
    "timestep too small", and a lone diode gave a singular matrix or false
-   currents. Each junction is now given as a sidewall of the same zero-bias
+   currents. Each junction was then given as a sidewall of the same zero-bias
    capacitance with a vanishing area (pw2dn ``area=1e-6 perim=206`` for the
    150 um2 p-well, ps2dn ``perim=84`` for the 240 um2 deep n-well). The
-   leakage left is 1 to 2 pA at tt.
+   leakage left was 1 to 2 pA at tt. Both diodes have since left the
+   schematic (next entry).
+
+Well diodes that a drawn channel cannot match
+   Magic's sky130 extraction makes no pw2dn diode and makes ps2dn only under
+   the photodiode marker, so the two well diodes above would have failed LVS
+   of a drawn channel, and their junctions would have been missing from its
+   extraction all the same. They left the channel's schematic. Settle and
+   frame at tt were run once with and once without them, on scratch copies of
+   commit 1bf3008 that differed in the two lines alone: settle_ns 15.962 and
+   15.964 ns at 10 pF and 15.290 and 15.287 ns at 20 pF, read_error_mv 0.032
+   and 0.027 mV, active_mw 9.0286 and 9.0284 mW, gain 0.97037 and 0.97038,
+   and wake_frame_error_mv 0.95 and 1.13 mV. Only the first frame after a
+   wake moved. With the array of four-unit hold capacitors and dummy
+   channels, the frame bench then read 1.13 mV at tt and 1.34 mV at ff_hot
+   (1.11 mV at ff_hot in the CI run of commit 78f82e1), against the wake
+   frame's 2 mV.
+
+Hold node out of reach of the feedthrough bench
+   The feedthrough bench holds each hold node at its level through a 1 GH
+   inductor, because the node floats while the sample switch is open and the
+   operating point would otherwise leave it at a level set by leakage
+   (0.90 V in place of 1.1 V when the inductor was replaced by a
+   ``.nodeset``, at tt). The inductor was tied to a node inside the channel,
+   which a flat extraction of the array renames. The channel now brings its
+   hold node out on a port, the array names each one (hold0 to hold15,
+   hold_ref), and the inductors reach them there. The bench read -103.6 dB
+   at tt through the array, against -103.3 dB through the lone channel pair.
 
 Sample switch too weak at ss_cold
    A regular NMOS half gave 9.5 kOhm and the PMOS half 97 kOhm at a 0.9 V
@@ -117,6 +144,23 @@ Wake unknown after a power-up reset
    not close. The kit's reset latch (dlrtn_1) is now instantiated, and the
    flow meets hold with 0.14 ns.
 
+Trigger at the edge that ends a frame
+   A trigger raised in slot 15 and captured at the edge at which busy fell
+   started a second frame one clock later, and with sleep high wake dropped
+   for that clock. The capture flop is now masked by busy as it stood before
+   the edge, so such a trigger is ignored like any other while busy, and the
+   flop that held the trigger terms off wake for a clock after a frame was
+   removed, because the mask leaves it nothing to block. Masking in the idle
+   state instead, tried on a scratch copy, left wake high for half a clock
+   after a frame that ended asleep and let the clock gate pass one edge. A
+   first version of that variant kept its flag on the gated clock, which
+   stops while asleep, so it blocked every later trigger.
+
+Frame names padded in the logic bench's messages
+   The logic bench named frames with a conditional of two string literals of
+   different lengths, and the simulator padded the shorter one, so messages
+   began with a stray character. The name now comes from a function.
+
 Kept cells in the stock flow
    Without dont_touch the flow's buffer removal at global placement took out
    the sixteen select delay gates and both output drivers. With dont_touch,
@@ -210,6 +254,20 @@ CI over its CPU budget
    used 164 CPU minutes and 23 min 10 s on 8 cores. A first attempt at that
    run, while other simulations shared the machine, had ngspice runs killed
    for lack of memory: each whole-circuit run holds about 2 GB.
+
+Offset samples that moved with the deck
+   The offset bench was rewritten to drive smp, the selects and wake from
+   sources, with no sequencer and no wake, reading one awake frame. With the
+   same seeds its ten samples gave sigma 0.56 to 1.23 mV, while the old deck
+   at the same commit gave 0.67 to 1.32 mV, more than 0.3 mV apart sample for
+   sample. ngspice draws each device's mismatch in the order it expands the
+   netlist, and the old deck expanded the sequencer's 1822 devices before the
+   channels, so the same seed gave every channel another draw. A scratch deck
+   with an idle sequencer placed ahead of the array reproduced the old samples
+   within 0.04 mV in sigma. Samples of decks with different netlists are
+   therefore compared as distributions. One sample now takes about 23 s of
+   CPU and 0.93 GB, against about 297 s and 2.04 GB for the old deck, so the
+   ten samples dropped from about 50 to 4 CPU minutes.
 
 Layout
 ------

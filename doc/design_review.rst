@@ -255,8 +255,107 @@ Review of the first circuit
        give ngspice the kit's own start-up lines (HSPICE mode), which cut the
        settle deck from 372 s to 192 s on one thread, and the feedthrough
        bench became a small-signal run of seconds. No row, corner or mismatch
-       sample was dropped.
+       sample was dropped. The offset deck later dropped the sequencer and
+       the wake altogether (DR21).
      - The clean-clone CI run of commit 78f82e1, with the model, logic and
        flow benches added: 23 min 10 s on 8 cores and 164 CPU minutes, and
        the run of commit 4ecf987: 24 min 5 s and 170 CPU minutes, both stated
        in the README.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Once every row held, the plan gained a drawn channel array, a 40 MHz readout
+mode, a CPU budget for CI and a rule for triggers at the end of a frame. The
+built circuit (netlists, the sequencer's RTL, the flow's timing report and the
+clean-clone CI run of commit 1bf3008) was run on cases that its benches did
+not hold. The entries below cover the sequencer, the array as one schematic
+cell and the CI budget. DR19 and DR20 concern the 40 MHz mode, which is not
+built yet, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR16
+     - major
+     - A trigger raised in slot 15 and captured at the edge at which busy
+       falls started a second frame one clock later, and with sleep high
+       wake dropped for that clock. The logic bench sent triggers in the
+       middle of a frame only, and its chained case expected that second
+       frame.
+     - The trigger capture flop is masked by busy as it stood before the
+       edge (``trig_seen <= trig & ~hold_reg``), so the first trigger that
+       counts is captured one edge after busy fell. The flop that kept the
+       trigger terms off wake for a clock after a frame had nothing left to
+       block and was removed. Masking in the idle state instead was tried on
+       a scratch copy: it left wake high for half a clock after a frame that
+       ended asleep and let the clock gate pass one edge, which the bench
+       caught (6 failed checks).
+     - Bench logic: a trigger captured at every edge from the hold to the
+       edge at which busy falls, each ignored, and one captured on the next
+       edge, which must start a frame, for awake frames, asleep frames and
+       frames that end in the other state, with WAKE_CYCLES 12 and 16
+       (0 of 26428 and 0 of 25687 checks failed). The same bench on the RTL
+       before the fix failed 1145 checks. tests/cases/sequencer_tb.sv holds
+       the end-edge cases on the RTL and the gate netlist. fault_logic is
+       still caught (2909 failed checks).
+   * - DR17
+     - major
+     - Magic's sky130 extraction makes no pw2dn diode and makes ps2dn only
+       under the photodiode marker, so the channel's two well diodes would
+       fail LVS once the channel is drawn, and the junctions would be missing
+       from the extraction.
+     - The diodes left the channel's schematic. What the junctions change was
+       measured once on the schematic, with the channel otherwise as it was
+       at commit 1bf3008.
+     - Benches settle and frame at tt with and without the diodes (``signoff
+       sim``, scratch copies of commit 1bf3008): settle_ns 15.962 and
+       15.964 ns at 10 pF, read_error_mv 0.032 and 0.027 mV, active_mw 9.0286
+       and 9.0284 mW, wake_frame_error_mv 0.95 and 1.13 mV. The design notes
+       keep the comparison. LVS of the drawn array comes with its layout.
+   * - DR18
+     - major
+     - The follower, model and logic benches and the acquire, feedthrough and
+       noise fixtures instantiated kumux_channel and kumux_bus_load, and
+       feedthrough tied an inductor to a node inside a channel, which a flat
+       extraction renames. Listed in place of the two cells, kumux_array would
+       have left every such bench failing, and fault_circuit_model uncaught.
+     - kumux_array (analog/kumux_array.spice) is one cell: a dummy channel,
+       channels 0 to 7, the reference, channels 8 to 15 and a dummy, and both
+       bus loads. signoff/kumux.toml lists it and kumux_core, and no longer
+       kumux_channel or kumux_bus_load. Every bench reaches a channel through
+       the array with that channel selected. Each channel brings its hold node
+       out on a port, so the array names it (hold0 to hold15, hold_ref) and
+       feedthrough's inductors reach it from there.
+     - signoff run of kumux.toml in CI: follower_gain, model_agreement and
+       hold_feedthrough print figures at every corner (README), and
+       fault_circuit_model is still caught (follower gain 0.862 at tt on the
+       patched copy, against at least 0.95).
+   * - DR21
+     - major
+     - The CI budget of 150 CPU minutes started from the wrong baseline. Runs
+       of the same benches took 140 CPU minutes on one machine and 164 and
+       170 on another, and the plan's second cut, the wake frame, did not
+       exist, because frame, inl and offset read the first frame after a
+       wake. The offset bench's ten whole-circuit samples were 36 % of the
+       total.
+     - The offset deck drives smp, the selects and wake from sources, with
+       the same sixteen channels, the same ten mismatch samples at tt and the
+       same row, and no sequencer or wake. No other row, corner or sample was
+       dropped.
+     - The clean-clone CI run stated in the README, with its CPU minutes and
+       each bench's share.
+   * - DR22
+     - minor
+     - Eleven whole-circuit runs at once at 2 GB each took 22 of the 24 GB,
+       and at 2.5 GB a run eleven would not fit.
+     - CI runs at most eight simulations at once (``signoff run -j`` is at
+       most 8) and no run may exceed 2.5 GB.
+     - The peak resident memory of the largest run of the clean-clone CI run,
+       stated in the README.

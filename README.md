@@ -7,18 +7,23 @@ The design carries the CERN analogue multiplexer of 1995 (J. Kaplon, "Fast, low 
 ## Block diagram
 
 ```
-in[k] ─1k─┬─ kumux_channel (x16) ──force──┬── force_sig ── kumux_bus_load ── vss
-          │   sample TG, 2 pF MIM hold,    │
-          │   lvt follower in deep n-well, └── sense_sig ── kumux_buffer ── out_sig ─ 10 to 20 pF
-          │   force and sense select TGs                    (signal)
-in_ref ─1k── kumux_channel (reference) ──── force_ref ── kumux_bus_load ── vss
-                                       └── sense_ref ── kumux_buffer ── out_ref ─ 10 to 20 pF
-                                                        (reference)
-iref (10 uA) ── kumux_bias ── vbn, powered by wake
+          kumux_array
+         ┌─────────────────────────────────────────────────────┐
+in[k] ─1k┤ kumux_channel (x16) ──┬─ force_sig ─ kumux_bus_load │
+         │  sample TG, 2 pF MIM  └─ sense_sig ─────────────────┼── kumux_buffer ── out_sig ─ 10 to 20 pF
+         │  hold, lvt follower in                              │   (signal)
+         │  deep n-well, force and sense select TGs            │
+in_ref 1k┤ kumux_channel (ref) ──┬─ force_ref ─ kumux_bus_load │
+         │                       └─ sense_ref ─────────────────┼── kumux_buffer ── out_ref ─ 10 to 20 pF
+         │ a dummy channel at each end of the row              │   (reference)
+         └─────────────────────────────────────────────────────┘
+iref (10 uA) ── kumux_bias ── vbn, powered by wake          (kumux_core: both buffers and the bias)
 clk rst_n trig sleep ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake, valid, busy, token_out
 ```
 
 Each follower drives its bus pair through two switches. The force switch carries the 200 uA bus-load current, and the buffer takes its input from the sense bus, which carries no DC current, so the switch drop never reaches the output.
+
+kumux_array holds the channels in one row at one pitch: a dummy channel, signal channels 0 to 7, the reference channel, signal channels 8 to 15 and a second dummy, with both bus loads. A linear gradient along the row then gives the reference the mean offset of the signal channels, and the end channels see the same neighbours as the inner ones. The dummies have their input, sample gate, select and sleep tie on vss. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um, because the kit's generator draws at most 30 um a side. The array is still a schematic, and the benches add an estimated 80 fF to each of its four buses.
 
 ## Results
 
@@ -76,7 +81,7 @@ The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 1
 
 ## Operation
 
-At rest smp is high and every hold capacitor tracks its input. A trigger captured on a clock edge makes the next edge the hold: smp falls and busy rises. When the circuit is awake, sel_ref and sel0 rise one clock later, one lead-in clock passes with both buses driven, and slot 0 starts with valid. Each slot lasts one clock (50 ns), and the ADC samples 35 ns into it. Consecutive selects overlap by a kit delay gate (make before break), because an undriven bus would be pulled toward vss. After slot 15 the selects fall, smp rises and busy falls. A trigger while busy is ignored.
+At rest smp is high and every hold capacitor tracks its input. A trigger captured on a clock edge makes the next edge the hold: smp falls and busy rises. When the circuit is awake, sel_ref and sel0 rise one clock later, one lead-in clock passes with both buses driven, and slot 0 starts with valid. Each slot lasts one clock (50 ns), and the ADC samples 35 ns into it. Consecutive selects overlap by a kit delay gate (make before break), because an undriven bus would be pulled toward vss. After slot 15 the selects fall, smp rises and busy falls. A trigger while busy is ignored, and so is one captured at the edge at which busy falls, because the system that sent it saw busy high. The first trigger that counts is captured one edge later.
 
 Reset leaves the circuit asleep. Only a trigger ends the asleep state. The edge that captures it raises wake, one clock ahead of the hold, so the followers are biased and the sleep ties open while the hold capacitors still track their inputs. The hold comes at the next edge, as in an awake frame, sel_ref and sel0 rise one clock after it, and slot 0 starts WAKE_CYCLES clocks after the hold (12, 600 ns). The first frame after a wake therefore reads like an awake one. With sleep high at the end of a frame, wake falls, and the bias, bus loads, channel sinks and buffers turn off. The frame registers' clock is then gated, and only the trigger capture and the clock gate stay clocked. While asleep each channel's follower source is tied to its hold node, so a channel whose input moved during sleep starts the hold from its own level.
 
@@ -96,7 +101,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 
 | Path | Contents |
 |---|---|
-| analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_error_amp, kumux_output_stage, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
+| analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_array (the row of channels and both bus loads), kumux_error_amp, kumux_output_stage, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
 | layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, and the driver write_cell.tcl |
 | rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
 | model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |

@@ -29,14 +29,22 @@ Block diagram
 
 ::
 
-   in[k] -1k-+- kumux_channel (x16) --force--+-- force_sig -- kumux_bus_load -- vss
-             |   sample TG, 2 pF hold,        |
-             |   lvt follower, select TGs     +-- sense_sig -- buffer -- out_sig -- 10 to 20 pF
-   in_ref -1k-- kumux_channel (reference) ---- force_ref -- kumux_bus_load -- vss
-                                         +--- sense_ref -- buffer -- out_ref -- 10 to 20 pF
+             kumux_array
+            +---------------------------------------------------+
+   in[k] -1k+ kumux_channel (x16) --+-- force_sig -- bus load   |
+            |  sample TG, 2 pF hold +-- sense_sig --------------+-- buffer -- out_sig -- 10 to 20 pF
+            |  lvt follower, select TGs                         |
+   in_ref 1k+ kumux_channel (ref) --+-- force_ref -- bus load   |
+            |                       +-- sense_ref --------------+-- buffer -- out_ref -- 10 to 20 pF
+            | a dummy channel at each end of the row            |
+            +---------------------------------------------------+
    iref (10 uA) -- kumux_bias -- vbn, enabled by wake
    clk rst_n trig sleep -- kumux_sequencer -- smp, sel[15:0], sel_ref, wake, valid, busy, token_out
 
+The channels stand in one row, kumux_array: a dummy channel, channels 0 to 7,
+the reference channel, channels 8 to 15 and a second dummy, with both bus
+loads. The reference in the middle takes the mean offset of a linear gradient
+along the row. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um.
 The two buffers and the bias slice form kumux_core, the drawn part of the
 design (299.2 um by 128 um).
 
@@ -118,7 +126,9 @@ the ADC samples the difference of the outputs 35 ns after the slot's select
 edge. Consecutive selects overlap by about one kit delay gate (make before
 break), because an undriven bus would be pulled toward vss. After slot 15 the
 selects fall, smp rises and busy falls. token_out is high during slot 15. A
-trigger that arrives while busy is ignored.
+trigger that arrives while busy is ignored, and so is one captured at the edge
+at which busy falls, because the system that sent it saw busy high. The first
+trigger that counts is captured one edge later.
 
 With sleep high at the end of a frame, wake falls and the bias, the bus loads,
 the channels' standby sinks and the buffers turn off. The clock of the frame
@@ -132,19 +142,19 @@ at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
 .. image:: datasheet_timing.png
 
 The timing diagram is the awake frame of the frame bench at tt in the CI run
-of commit 78f82e1 (the second frame of that run), drawn by
+of commit 04f2b8d (the second frame of that run), drawn by
 scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
 shows its shape only and is not to scale.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 78f82e1, in which
+Every figure below comes from the clean-clone CI run of commit 04f2b8d, in which
 both configurations ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
 resistors and capacitors low). "Extracted core" means kumux_core simulated
-from its Magic extraction; the channels, bus loads and sequencer are
-schematic. Active power is stated at tt and power-down current at ff_hot,
+from its Magic extraction; the channel array (channels and bus loads) and the
+sequencer are schematic. Active power is stated at tt and power-down current at ff_hot,
 where leakage is highest, and the offset at tt over ten mismatch samples.
 
 .. list-table::
@@ -160,25 +170,25 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - Source
    * - Settling within 2 mV, 0.4 V step, 10 pF
      - at most 35
-     - 15.96
-     - 17.61
+     - 15.99
+     - 17.63
      - 14.95
      - ns
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Settling within 2 mV, 0.4 V step, 20 pF
      - at most 25 (stretch)
-     - 15.29
-     - 17.05
-     - 14.19
+     - 15.32
+     - 17.03
+     - 14.14
      - ns
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Frame read error at 20 MHz against a settled read
      - at most 2
-     - 0.0325
+     - 0.0299
      - 0.03628
-     - 0.01979
+     - 0.04404
      - mV
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Buffer phase margin, 20 pF
      - at least 55
      - 74.12
@@ -195,44 +205,44 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - extracted core
    * - Wake-up to a first sample within 2 mV
      - at most 1000
-     - 190.9
-     - 208.9
-     - 175.7
+     - 194.2
+     - 213.4
+     - 178.5
      - ns
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - First frame after a wake against an awake frame
      - at most 2
-     - 0.9461
-     - 0.7342
-     - 1.113
+     - 1.105
+     - 0.8782
+     - 1.347
      - mV
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Integral nonlinearity, evenly spaced frame
      - at most 0.5
-     - 0.3308
-     - 0.2652
-     - 0.2623
+     - 0.33
+     - 0.2726
+     - 0.2608
      - % of span
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Hold feedthrough, 100 kHz to 100 MHz
      - at most -60 (stretch)
-     - -103.3
-     - -105.3
-     - -101.7
+     - -103.6
+     - -105.7
+     - -101.9
      - dB
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Overload recovery of the next slot
      - at most 2
-     - 0.1013
-     - 0.09854
-     - 0.1343
+     - 0.1133
+     - 0.1037
+     - 0.1335
      - mV
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Select overlap at the handover
      - at least 0.05
-     - 0.2111
-     - 0.3292
-     - 0.1252
+     - 0.2149
+     - 0.2899
+     - 0.1263
      - ns
      - schematic sequencer cells
    * - Follower slope at 1.1 V, the model's term
@@ -241,38 +251,38 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - 0.9815
      - 0.9818
      - 
-     - schematic channel, model fit
+     - schematic array, model fit
    * - Model settling against the transistors
      - at most 3
-     - 0.536
-     - 0.5739
-     - 0.5405
+     - 0.6141
+     - 0.6997
+     - 0.6411
      - ns
      - model and extracted core
    * - Channel offset sigma, 10 mismatch samples
      - at most 4
-     - 0.881 to 1.3
+     - 0.563 to 1.23
      -
      -
      - mV
-     - extracted core, schematic channels
+     - extracted core, schematic array
    * - Active power during readout
      - at most 12
      - 9.029
      -
      -
      - mW
-     - extracted core, schematic channels and sequencer
+     - extracted core, schematic array and sequencer
    * - Power-down current, clock running
      - at most 10
      -
      -
-     - 2.273
+     - 1.930
      - uA
-     - extracted core, schematic channels and sequencer
+     - extracted core, schematic array and sequencer
 
 The sequencer, routed by the kit's stock OpenROAD flow, meets setup by
-1.66 ns and hold by 0.141 ns over its slow (ss, 100 C, 1.6 V) and fast
+1.59 ns and hold by 0.164 ns over its slow (ss, 100 C, 1.6 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, with no routing
 violation. Its logic bench around the model counts 0 failures and its reset
 test 0 unknown outputs on the RTL and on the gate netlist.
@@ -281,7 +291,7 @@ Typical curves
 --------------
 
 The curves are drawn by scripts/datasheet_plots.py from the run folders of the
-CI run of commit 78f82e1: settling from the settle bench (the rising step of
+CI run of commit 04f2b8d: settling from the settle bench (the rising step of
 slot 2 at 10 and 20 pF), the INL residual from the inl bench, wake-up from both
 runs of the wake bench (buses starting at vss and at vdd), and the loop gain
 of the extracted signal buffer from the stability bench of kumux_core alone.
@@ -323,8 +333,8 @@ core alone, and a start-up), so no fitted numbers are stored.
 The model bench runs that fit and compares the model's settling time with
 that of the transistors on the same step (two channels, the reference, the
 bus loads and the extracted core, driven by sources with 1 ns edges). The
-difference is 0.54 ns at tt, 0.57 ns at ss_cold and 0.54 ns at ff_hot
-(CI run of commit 78f82e1), against a limit of 3 ns. The model's INL on the
+difference is 0.61 ns at tt, 0.70 ns at ss_cold and 0.64 ns at ff_hot
+(CI run of commit 04f2b8d), against a limit of 3 ns. The model's INL on the
 evenly spaced frame is 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %,
 because its pedestal is a straight line. The model's long records (model
 figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)

@@ -32,9 +32,11 @@ Well diodes that a drawn channel cannot match
    and 0.027 mV, active_mw 9.0286 and 9.0284 mW, gain 0.97037 and 0.97038,
    and wake_frame_error_mv 0.95 and 1.13 mV. Only the first frame after a
    wake moved. With the array of four-unit hold capacitors and dummy
-   channels, the frame bench then read 1.13 mV at tt and 1.34 mV at ff_hot
-   (1.11 mV at ff_hot in the CI run of commit 78f82e1), against the wake
-   frame's 2 mV.
+   channels as well, the CI run of commit 04f2b8d read the first frame after
+   a wake within 1.10 mV (tt), 0.88 mV (ss_cold) and 1.35 mV (ff_hot) of the
+   awake frame, against 0.95, 0.73 and 1.11 mV in the CI run of commit
+   78f82e1 and the row's 2 mV, so about a quarter of the margin at ff_hot
+   went with the junctions.
 
 Hold node out of reach of the feedthrough bench
    The feedthrough bench holds each hold node at its level through a 1 GH

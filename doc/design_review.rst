@@ -333,10 +333,12 @@ built yet, and stand in signoff/pending.
        the array with that channel selected. Each channel brings its hold node
        out on a port, so the array names it (hold0 to hold15, hold_ref) and
        feedthrough's inductors reach it from there.
-     - signoff run of kumux.toml in CI: follower_gain, model_agreement and
-       hold_feedthrough print figures at every corner (README), and
-       fault_circuit_model is still caught (follower gain 0.862 at tt on the
-       patched copy, against at least 0.95).
+     - The clean-clone CI run of commit 04f2b8d, with kumux_array listed in
+       place of the two cells: follower_gain 0.9815 to 0.9818,
+       model_agreement 0.61 to 0.70 ns and hold_feedthrough -101.9 to
+       -105.7 dB at the three corners, and fault_circuit_model caught by
+       follower_gain at 0.860 to 0.863 against at least 0.95. The array's
+       layout key comes with its layout.
    * - DR21
      - major
      - The CI budget of 150 CPU minutes started from the wrong baseline. Runs
@@ -349,13 +351,17 @@ built yet, and stand in signoff/pending.
        the same sixteen channels, the same ten mismatch samples at tt and the
        same row, and no sequencer or wake. No other row, corner or sample was
        dropped.
-     - The clean-clone CI run stated in the README, with its CPU minutes and
-       each bench's share.
+     - The clean-clone CI run of commit 04f2b8d: 18 min 59 s on 8 cores and
+       117 CPU minutes, against 140 for commit 1bf3008 on this machine. The
+       ten offset samples took 4.3 CPU minutes (about 23 s each, against
+       about 297 s each for the old deck), and sigma_mv read 0.56 to 1.23 mV.
+       The README gives each bench's share.
    * - DR22
      - minor
      - Eleven whole-circuit runs at once at 2 GB each took 22 of the 24 GB,
        and at 2.5 GB a run eleven would not fit.
      - CI runs at most eight simulations at once (``signoff run -j`` is at
        most 8) and no run may exceed 2.5 GB.
-     - The peak resident memory of the largest run of the clean-clone CI run,
-       stated in the README.
+     - The clean-clone CI run of commit 04f2b8d: the largest process peaked
+       at 2.07 GB resident (a whole-circuit ngspice run), and an offset sample
+       at 0.91 GB, stated in the README.

@@ -44,7 +44,9 @@ First review
        while asleep.
      - Bench powerdown at ff_hot, row powerdown_current: 1.87 uA in the CI
        run of commit 50a69a1, 2.25 uA once the sequencer gained the flop that
-       raises wake early (DR8; ``signoff sim`` at ff_hot on the schematic).
+       raises wake early (DR8; ``signoff sim`` at ff_hot on the schematic),
+       and 1.93 uA in the CI run of commit 04f2b8d, once the end-of-frame
+       trigger mask (DR16) had removed a flop again.
        The sequencer alone drew 1.73 uA from vddd asleep at ff_hot in a
        scratch run of its gate netlist. ``make crossings``
        (``records/crossings.txt``) runs the bench at the five crossings:

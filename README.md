@@ -107,7 +107,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 | model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |
 | logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL and the gate netlist |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints, hooks, the run script and the picture script |
-| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the layout picture script and the datasheet plot script |
+| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the layout picture script, the datasheet plot script and the CI cost script (CPU time by bench, run beside a CI run) |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurements that the benches' post steps run |
 | tests/ | Python tests, the sequencer's Icarus bench, the test inputs in tests/cases, and the planted faults in tests/faults |

@@ -174,6 +174,27 @@ Kept cells in the stock flow
    and the run script checks in the final DEF that every kept cell is there,
    unchanged and on VDD and VSS.
 
+Clock tree on the free-running clock
+   The benches simulated Yosys's netlist, while the routed block held 25
+   more cells of the flow's own: 14 clkbuf_8 from clock tree synthesis,
+   nine of them on the free-running clock ahead of the clock gate (a tree,
+   three delay buffers that balanced it against the gated tree, and a second
+   tree for the registers), four clock-load cells, four buf_2, three hold
+   buffers and a resized flop. Run on that final netlist, typed by
+   scripts/verilog_to_spice.py in Yosys's port order, the powerdown bench
+   read 12.92 uA at ff_hot against the limit of 10 uA, where the CI run of
+   commit 04f2b8d read 1.93 uA on Yosys's netlist, because each clkbuf_8
+   toggling at 20 MHz draws about 1.5 uA there. The free-running clock drives only the reset synchroniser,
+   the trigger capture, the trigger latch and the clock gate, so the flow's
+   clock tree synthesis is now given the gated clock alone
+   (``-clk_nets gated_clk``). The flow's final netlist has no cell on clk
+   (free_clock_cells 0, down from 10 counting the clock load), 167 cells
+   against 179, and its setup slack went from 1.59 to 2.97 ns and its hold
+   slack from 0.164 to 0.149 ns. The build now runs the flow ahead of the
+   benches and types its final netlist for every deck; powerdown on it read
+   1.94 uA at ff_hot (``signoff sim`` of the powerdown bench at ff_hot, the
+   old final netlist and the new one in turn).
+
 Whole circuit
 -------------
 

@@ -367,3 +367,57 @@ built yet, and stand in signoff/pending.
      - The clean-clone CI run of commit 04f2b8d: the largest process peaked
        at 2.07 GB resident (a whole-circuit ngspice run), and an offset sample
        at 0.91 GB, stated in the README.
+
+Review of the routed sequencer
+------------------------------
+
+The plan's review then compared the routed sequencer with the netlist that the
+benches simulated. DR25 to DR27 concern the on-chip bias and the CPU budget of
+the later work, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR23
+     - blocker
+     - The benches simulated Yosys's netlist, while the flow's final netlist
+       held 25 more cells, nine clkbuf_8 of them on the free-running clock
+       ahead of the clock gate and a clock-load cell on it. The powerdown
+       bench at ff_hot on that final netlist, typed by the project's
+       converter in Yosys's port order, read 12.92 uA against the limit of
+       10 uA (``signoff sim`` at ff_hot here, on the final netlist of the
+       flow as it stood at commit 59538ae).
+     - Clock tree synthesis is given the gated clock alone (flow/config.mk,
+       ``-clk_nets gated_clk``), so clk keeps no cell of the flow's. The
+       build runs the flow once ahead of every bench and types its final
+       netlist, in Yosys's port order, into the sequencer netlist that every
+       deck includes; the logic bench's reset test runs on it too. The flow
+       bench counts the cells between clk and its clock pins in its final
+       netlist (free_clock_cells), with a row of the project's own of at
+       most 1.
+     - CI_DR23
+   * - DR24
+     - blocker (for the macro)
+     - A macro whose schematic held Yosys's netlist would not match the
+       routed block, which holds the flow's own cells.
+     - The typed sequencer netlist is the flow's final one. The converter
+       gives an unconnected output (the clock-load cells', the tie cell's
+       second output) a node of its own and takes its port order from
+       Yosys's netlist (``--ports-from``), and fails where the two declare
+       their ports differently.
+     - tests/test_sequencer.py checks that the typed netlist holds every
+       cell of the final netlist with each pin where the final netlist puts
+       it, and that a port list that differs fails. ``signoff extract`` of
+       the flow's GDS against the typed final netlist, tried here by hand,
+       did not match: the GDS names the bus pins sel[0] to sel[15] and the
+       supplies VDD and VSS, and with those names changed in a copy of the
+       netlist it still found 978 nets against 964, the extra ones at ports
+       (trig, sleep, smp, sel) that lacked their devices. The macro's LVS is
+       not built and stands in signoff/pending.
+

@@ -37,3 +37,10 @@ export POST_PDN_TCL           = $(flow_dir)/pdn_connect.tcl
 export PRE_CTS_TCL            = $(flow_dir)/pre_cts.tcl
 export POST_CTS_TCL           = $(flow_dir)/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# the clock tree
+# the free-running clock reaches only the reset synchroniser, the trigger capture, the trigger
+# latch and the clock gate, so the tree is built from the gated clock alone and clk keeps no
+# buffer, delay buffer or clock load of the flow's. One clkbuf_8 toggling at 20 MHz draws
+# 1.5 uA at ff, 85 C, 1.9 V, which the power-down current would carry.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
+import importlib.util
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+from collections import deque
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +23,9 @@ KEPT_CELLS = {
 
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\(", re.MULTILINE)
 SUPPLY_PINS = {"VDD": ("VPWR", "VPB"), "VSS": ("VGND", "VNB")}
+# a clock ends at a flop's, latch's or clock gate's clock pin; any other cell it reaches is on it
+CLOCK_PINS = {"CLK", "GATE", "GATE_N"}
+FREE_CLOCK = "clk"
 DERATES = ("set_timing_derate -early 0.95", "set_timing_derate -late 1.05")
 
 
@@ -59,6 +64,58 @@ def unpowered_kept_cells(connections):
     return sorted(unpowered)
 
 
+def netlist_reader():
+    spec = importlib.util.spec_from_file_location("verilog_to_spice", ROOT / "scripts/verilog_to_spice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def free_clock_cells(text, top="kumux_sequencer"):
+    """Cells on the free-running clock between the port and its sinks, and the sinks it reaches.
+
+    The walk starts at the clk port and goes through every cell whose input it meets,
+    stopping at clock pins, so the gated clock's tree behind the clock gate is not counted.
+    """
+    reader = netlist_reader()
+    try:
+        ports, ranges, directions, instances, aliases = reader.parse_verilog(text, top)
+    except reader.NetlistError as error:
+        raise FlowError(f"cannot read the final netlist: {error}")
+    if directions.get(FREE_CLOCK) != "input":
+        raise FlowError(f"the final netlist has no input {FREE_CLOCK}")
+    nets = reader.NetNames(ports, ranges)
+    for left, right in aliases:
+        nets.join(left, right)
+    loads = {}
+    for cell, name, pins in instances:
+        for pin, net in pins.items():
+            if pin not in reader.OUTPUT_PINS:
+                loads.setdefault(nets.node(net), []).append((name, cell, pin))
+
+    on_clock, sinks = [], []
+    seen = {nets.node((FREE_CLOCK, None))}
+    queue = deque(seen)
+    outputs = {name: [net for pin, net in pins.items() if pin in reader.OUTPUT_PINS]
+               for cell, name, pins in instances}
+    while queue:
+        for name, cell, pin in loads.get(queue.popleft(), []):
+            if pin in CLOCK_PINS:
+                sinks.append(name)
+                continue
+            if name in on_clock:
+                continue
+            on_clock.append(name)
+            for net in outputs[name]:
+                node = nets.node(net)
+                if node not in seen:
+                    seen.add(node)
+                    queue.append(node)
+    if "clock_gate" not in sinks:
+        raise FlowError(f"the clock gate is not reached from {FREE_CLOCK} in the final netlist")
+    return sorted(on_clock), sorted(sinks)
+
+
 def metric(metrics, key):
     value = metrics.get(key)
     # OpenSTA gives an unconstrained design a slack near 1e30
@@ -80,7 +137,8 @@ def read_results(work):
         if not path.is_file():
             raise FlowError(f"the flow left no {what} ({path})")
 
-    missing = missing_kept_cells(netlist_instances(paths["final netlist"].read_text()))
+    final_netlist = paths["final netlist"].read_text()
+    missing = missing_kept_cells(netlist_instances(final_netlist))
     if missing:
         raise FlowError("kept cells lost or changed in the final netlist: " + ", ".join(missing))
     unpowered = unpowered_kept_cells(supply_connections(paths["final DEF"].read_text()))
@@ -105,7 +163,8 @@ def read_results(work):
     violations = metric(routing, "detailedroute__route__drc_errors")
     if violations != int(violations):
         raise FlowError(f"violation count {violations} is not a whole number")
-    return setup, hold, int(violations)
+    on_clock, sinks = free_clock_cells(final_netlist)
+    return setup, hold, int(violations), on_clock, sinks
 
 
 def run_flow(work):
@@ -135,15 +194,18 @@ def main():
 
     try:
         run_flow(work)
-        setup, hold, violations = read_results(work)
+        setup, hold, violations, on_clock, sinks = read_results(work)
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     print(f"flow: all {len(KEPT_CELLS)} kept cells are in the final netlist and on VDD and VSS")
+    print(f"flow: {FREE_CLOCK} reaches {len(sinks)} clock pins: {', '.join(sinks)}")
+    print(f"flow: cells on {FREE_CLOCK} ahead of them: {', '.join(on_clock) or 'none'}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"free_clock_cells = {len(on_clock)}")
     return 0
 
 

@@ -1,4 +1,8 @@
-"""Sequencer bench around the real-number model, and the reset test on the RTL and the gate netlist."""
+"""Sequencer bench around the real-number model, and the reset test on the RTL and the gate netlists.
+
+The reset test runs on the RTL, on Yosys's netlist synthesised here, and on the flow's final
+netlist, which the build leaves in build/sequencer and the decks simulate.
+"""
 
 import argparse
 import os
@@ -14,6 +18,7 @@ RTL = ROOT / "rtl/kumux_sequencer.sv"
 MODEL = ROOT / "model/kumux_model.sv"
 LOGIC_BENCH = ROOT / "logic/kumux_logic_tb.sv"
 RESET_BENCH = ROOT / "logic/kumux_reset_tb.sv"
+ROUTED = ROOT / "build/sequencer/kumux_sequencer_routed.v"
 PARAMS = "kumux_model_params.svh"
 
 # the default in full, and a value that needs a wider lead-in counter in the frames it bears on
@@ -128,11 +133,11 @@ def logic_bench(folder, params):
     return failures
 
 
-def reset_test(folder, netlist):
+def reset_test(folder, netlist, routed):
     unknown_outputs = 0
     missed_states = 0
-    for design, source in (("rtl", RTL), ("netlist", netlist)):
-        step = f"reset_{design}"
+    for design, source in (("rtl", RTL), ("netlist", netlist), ("routed netlist", routed)):
+        step = f"reset_{design.replace(' ', '_')}"
         image = compile_bench(step, folder, "kumux_reset_tb", [source, RESET_BENCH], ["-DUNIT_DELAY=#1"])
         for phase, plusargs in (("low", ()), ("high", ("+reset_in_high_phase",))):
             log = simulate(f"{step}_{phase}", folder, image, plusargs)
@@ -148,6 +153,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--netlist", type=Path, help="gate netlist to reset (default: synthesised here)")
+    parser.add_argument("--routed", type=Path, default=ROUTED,
+                        help="the flow's final netlist to reset (default: the build's, make sequencer)")
     parser.add_argument("--reset-only", action="store_true", help="the reset test alone, without the model")
     args = parser.parse_args(argv)
 
@@ -161,9 +168,10 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
 
         netlist = args.netlist.resolve() if args.netlist else synthesise(folder)
-        if not netlist.is_file():
-            raise BenchError(f"gate netlist not found: {netlist}")
-        unknown_outputs, missed_states = reset_test(folder, netlist)
+        for path in (netlist, args.routed):
+            if not path.is_file():
+                raise BenchError(f"gate netlist not found: {path}")
+        unknown_outputs, missed_states = reset_test(folder, netlist, args.routed.resolve())
 
         if args.reset_only:
             if missed_states:

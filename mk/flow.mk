@@ -1,11 +1,9 @@
-SEQUENCER_FLOW_RUN := build/flow
-SEQUENCER_ROUTED   := $(SEQUENCER_FLOW_RUN)/orfs/results/sky130hd/kumux_sequencer/base/6_final.gds
+SEQUENCER_ROUTED = $(SEQ_FLOW)/orfs/results/sky130hd/kumux_sequencer/base/6_final.gds
 
 .PHONY: flow flow-png
 
-# the flow bench by hand, into build/flow
+# the build's own flow run, into build/flow, whose final netlist the benches simulate
 flow: sequencer
-	python3 flow/run_flow.py $(SEQUENCER_FLOW_RUN)
 
 # the committed picture of the routed sequencer
 flow-png: flow

@@ -6,6 +6,10 @@ SEQ_BUILD     := build/sequencer
 SEQ_YOSYS     ?= yosys
 
 SEQ_RTL     := rtl/kumux_sequencer.sv
+SEQ_FLOW    := build/flow
+SEQ_FINAL   := $(SEQ_FLOW)/orfs/results/sky130hd/kumux_sequencer/base/6_final.v
+SEQ_FLOW_IN := flow/config.mk flow/kumux_sequencer.sdc flow/pdn_connect.tcl flow/pre_cts.tcl \
+               flow/post_cts.tcl flow/run_flow.py
 
 .PHONY: sequencer sequencer-test sequencer-clean
 
@@ -19,8 +23,18 @@ $(SEQ_BUILD)/kumux_sequencer.v: $(SEQ_RTL) scripts/synth_sequencer.tcl mk/sequen
 	TMPDIR=/tmp TERM=xterm PDK_ROOT=$(SEQ_PDK_ROOT) OUT_DIR=$(SEQ_BUILD) \
 		$(SEQ_YOSYS) -q -l $(SEQ_BUILD)/synth.log -c scripts/synth_sequencer.tcl
 
-$(SEQ_BUILD)/kumux_sequencer.spice: $(SEQ_BUILD)/kumux_sequencer.v scripts/verilog_to_spice.py $(SEQ_KIT_SPICE)
-	python3 scripts/verilog_to_spice.py --kit-spice $(SEQ_KIT_SPICE) $< $@
+# the flow's final netlist, which the benches simulate: the routed block holds cells of the
+# flow's own (the gated clock's tree, hold and placement buffers, resized flops) that Yosys's
+# netlist lacks. The flow runs once here, ahead of every bench, from Yosys's netlist.
+$(SEQ_BUILD)/kumux_sequencer_routed.v: $(SEQ_BUILD)/kumux_sequencer.v $(SEQ_FLOW_IN)
+	python3 flow/run_flow.py $(SEQ_FLOW)
+	cp $(SEQ_FINAL) $@
+
+# typed as SPICE with the ports in Yosys's order, which the decks' instance lines follow
+$(SEQ_BUILD)/kumux_sequencer.spice: $(SEQ_BUILD)/kumux_sequencer_routed.v $(SEQ_BUILD)/kumux_sequencer.v \
+		scripts/verilog_to_spice.py $(SEQ_KIT_SPICE)
+	python3 scripts/verilog_to_spice.py --kit-spice $(SEQ_KIT_SPICE) \
+		--ports-from $(SEQ_BUILD)/kumux_sequencer.v $< $@
 
 $(SEQ_KIT_SPICE):
 	@echo "sequencer: kit SPICE library not found: $@" >&2; exit 1

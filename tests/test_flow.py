@@ -15,16 +15,22 @@ run_flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_flow)
 
 
-def kept_netlist(skip=(), swap=None):
-    lines = ["module kumux_sequencer (clk);"]
+def kept_netlist(skip=(), swap=None, clock_cells=(), gate_clock="clk"):
+    """Kept cells as the flow writes them, the clock gate on gate_clock, clock_cells ahead of it."""
+    lines = ["module kumux_sequencer (clk);", " input clk;"]
     for name, cell in run_flow.KEPT_CELLS.items():
         if name in skip:
             continue
         if swap and name == swap[0]:
             cell = swap[1]
         escaped = f"\\{name} " if "[" in name else name
-        lines.append(f" {cell} {escaped} (.A(a),\n    .X(x));")
-    lines.append(" sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk (.A(clk), .X(n));")
+        if name == "clock_gate":
+            lines.append(f" {cell} {escaped} (.CLK({gate_clock}),\n    .GATE(a),\n    .GCLK(gated_clk));")
+        else:
+            lines.append(f" {cell} {escaped} (.A(a),\n    .X(x));")
+    lines.append(" sky130_fd_sc_hd__clkbuf_8 clkbuf_0_gated_clk (.A(gated_clk), .X(clknet_0_gated_clk));")
+    lines.append(" sky130_fd_sc_hd__dfrtp_1 _100_ (.CLK(clknet_0_gated_clk), .D(a), .Q(q), .RESET_B(r));")
+    lines += [f" {line}" for line in clock_cells]
     lines.append("endmodule")
     return "\n".join(lines)
 
@@ -69,7 +75,7 @@ def fake_run(tmp_path, netlist=None, sdc=None, report=None, final=None, routing=
 
 def test_all_kept_cells_found():
     instances = run_flow.netlist_instances(kept_netlist())
-    assert len(instances) == 36
+    assert len(instances) == 37
     assert run_flow.missing_kept_cells(instances) == []
 
 
@@ -97,7 +103,35 @@ def test_unpowered_cell_reported():
 
 
 def test_figures_read(tmp_path):
-    assert run_flow.read_results(fake_run(tmp_path)) == (1.65187, 0.126893, 0)
+    assert run_flow.read_results(fake_run(tmp_path)) == (1.65187, 0.126893, 0, [], ["clock_gate"])
+
+
+def test_free_clock_without_cells():
+    on_clock, sinks = run_flow.free_clock_cells(kept_netlist())
+    assert on_clock == []
+    assert sinks == ["clock_gate"]
+
+
+def test_cells_on_free_clock_counted():
+    # a tree and a delay buffer ahead of the clock gate and a flop, and a clock load with no output
+    cells = ["sky130_fd_sc_hd__clkbuf_8 delaybuf_0_clk (.A(clk), .X(delaynet_0_clk));",
+             "sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk (.A(delaynet_0_clk), .X(clknet_0_clk));",
+             "sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_0_clk));",
+             "sky130_fd_sc_hd__dfrtp_1 _196_ (.CLK(clknet_0_clk), .D(a), .Q(q2), .RESET_B(r));"]
+    on_clock, sinks = run_flow.free_clock_cells(kept_netlist(clock_cells=cells, gate_clock="clknet_0_clk"))
+    assert on_clock == ["clkbuf_0_clk", "clkload0", "delaybuf_0_clk"]
+    assert sinks == ["_196_", "clock_gate"]
+
+
+def test_gated_clock_tree_not_counted():
+    # the gated clock's tree and load sit behind the clock gate's clock pin
+    cells = ["sky130_fd_sc_hd__clkinv_2 clkload1 (.A(clknet_0_gated_clk));"]
+    assert run_flow.free_clock_cells(kept_netlist(clock_cells=cells))[0] == []
+
+
+def test_clock_gate_off_the_free_clock_fails(tmp_path):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.read_results(fake_run(tmp_path, netlist=kept_netlist(gate_clock="other")))
 
 
 @pytest.mark.parametrize("metrics", [{}, {"finish__timing__setup__ws": 1.0},

@@ -15,6 +15,7 @@ KIT_MODELS = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 BENCH = ROOT / "tests/cases/sequencer_tb.sv"
 RTL = ROOT / "rtl/kumux_sequencer.sv"
 NETLIST = ROOT / "build/sequencer/kumux_sequencer.v"
+ROUTED = ROOT / "build/sequencer/kumux_sequencer_routed.v"
 SPICE = ROOT / "build/sequencer/kumux_sequencer.spice"
 
 PORTS = (
@@ -39,7 +40,7 @@ def built():
     top = ["make"] if (ROOT / "Makefile").exists() else ["make", "-f", "mk/sequencer.mk"]
     result = subprocess.run(top + ["sequencer"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert NETLIST.exists() and SPICE.exists()
+    assert NETLIST.exists() and ROUTED.exists() and SPICE.exists()
     return SPICE
 
 
@@ -71,8 +72,9 @@ def test_rtl_bench(tmp_path, wake_cycles):
     run_bench(tmp_path, [RTL], parameters=[f"WAKE={wake_cycles}"])
 
 
-def test_netlist_bench(tmp_path, built):
-    run_bench(tmp_path, [NETLIST], defines=["NETLIST"])
+@pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["synthesised", "routed"])
+def test_netlist_bench(tmp_path, built, netlist):
+    run_bench(tmp_path, [netlist], defines=["NETLIST"])
 
 
 def read_subckts(path):
@@ -96,8 +98,8 @@ def kit_pins():
 
 
 def verilog_connections():
-    """Instance name -> {pin: module port} for pins tied to a port of the netlist."""
-    text = NETLIST.read_text()
+    """Instance name -> {pin: module port} for pins tied to a port of the routed netlist."""
+    text = ROUTED.read_text()
     connections = {}
     for match in re.finditer(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", text, re.M | re.S):
         name = re.sub(r"[^A-Za-z0-9_]", "_", match.group(2).lstrip("\\")).strip("_")
@@ -166,4 +168,23 @@ def test_converter_needs_kit(tmp_path, built):
     )
     assert result.returncode != 0
     assert "not found" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_spice_holds_every_routed_cell(built):
+    routed = re.findall(r"^\s*sky130_fd_sc_hd__\w+\s+(?:\\\S+|\w+)\s*\(", ROUTED.read_text(), re.M)
+    instances = [line for line in read_subckts(built) if line[:1] in ("X", "x")]
+    assert len(instances) == len(routed) > 0
+
+
+def test_converter_port_order_must_match(tmp_path, built):
+    other = tmp_path / "other.v"
+    other.write_text(NETLIST.read_text().replace("token_out", "token_late"))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "scripts/verilog_to_spice.py"), str(ROUTED), str(tmp_path / "out.spice"),
+         "--kit-spice", str(KIT_SPICE), "--ports-from", str(other)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "port token_" in result.stderr
     assert not (tmp_path / "out.spice").exists()

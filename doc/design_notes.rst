@@ -320,3 +320,55 @@ Generated devices placed by their bounding box
    not by the device origin, so wires drawn to computed terminal positions
    missed them. The block scripts put each generated cell back at its own
    origin with ``getcell``.
+
+Kit drawing procedures that drew nothing
+   The first LVS of the channel put the follower's source on the substrate
+   net and split the hold capacitor into two groups. The kit's
+   ``sky130::*_draw`` procedures (deep n-well, mcon, via2, via3) read the
+   box in internal units and refuse, with a note in Magic's log only, a box
+   given in microns as the block scripts give it. The deep n-well and every
+   via2 and via3 were therefore missing, and the follower's p-well was part
+   of the substrate. ``kumux_kit_draw`` now switches to internal units
+   around the call.
+
+Guard ring metal asked for under the wrong name
+   The inverter columns asked the generator for ring metal on side ``s`` or
+   ``n``, where its options are ``viagb`` and ``viagt``. The generator
+   ignores keys it does not know, so the driver rings had no metal, and LVS
+   found their taps and wells off the rails. The sides are now mapped to
+   the generator's names.
+
+Rails of one net left in pieces
+   Each row of the channel sits on its own m1 rails, and LVS counted 26 nets
+   against the schematic's 19, because nothing joined the four vdda rails
+   or the bottom plates on either side of the hold via. An m2 strap up the
+   east side joins the vdda rails, and the bottom plates are bridged on m3
+   east of the hold via.
+
+Sample lane 5 nm off its driver
+   The smp_t lane was first placed 5 nm east of its driver's drain line,
+   which left a 5 nm m2 jog, under the minimum width (met2.1). The lane now
+   takes its position from the drain line itself.
+
+Pmos wells of one row closer than 1.27 um
+   The generator draws a well only 0.18 um beyond each pmos ring, so
+   neighbouring pmos of a row left wells 0.4 to 1 um apart, which Magic
+   flagged (nwell.2a). Each pmos row now has one well over it, and the row
+   beside the follower joins the follower's well ring.
+
+Input and bus lines beside the hold and source strips
+   With each switch's nmos and pmos stacked and strapped on m2 over their
+   strips, the input and hold lines ran side by side over the whole column.
+   Magic's extraction (``signoff extract`` of the channel alone) gave
+   12.3 fF from in to hold. Magic's extraction of the two switch devices
+   alone in a scratch cell, with the generator's full m1 strips and short
+   stubs, gave 6.2 fF, and 2.9 fF with m1 on one end of each strip. The switch
+   columns now pair one phase each (the nmos switch with the pmos dummy on
+   smp_t, the pmos switch with the nmos dummy on smp_c). Input strips leave
+   away from the rows, hold strips meet in the gap between them, and input
+   and hold strips keep m1 only on their own end (the generator's
+   ``viadrn`` and ``viasrc`` coverage anchored to one side). The
+   extraction now gives 3.8 fF from in to hold, 1.23 fF from smp_t and
+   1.29 fF from smp_c. The select switches were drawn the same way, which
+   brought the sense line's wiring from 16.8 fF to 10.4 fF in each channel
+   (3.0 fF of it to src, against 12.5 fF before).

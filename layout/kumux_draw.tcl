@@ -11,6 +11,25 @@ proc kumux_via1 {x y} {
     kumux_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# one of the kit's drawing procedures (sky130::NAME_draw) over an area; they read the box
+# in internal units and draw nothing under any other
+proc kumux_kit_draw {name x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    set saved [units]
+    units internal
+    sky130::${name}_draw
+    units {*}$saved
+}
+
+# via2 and via3 of the kit's minimum size, with the kit's metal surrounds
+proc kumux_via2 {x y} {
+    kumux_kit_draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc kumux_via3 {x y} {
+    kumux_kit_draw via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # gencell places its instance by the bounding box, so the instance is put
 # back with the device origin on the given point
 proc kumux_generated {name type x y args} {

@@ -4,7 +4,7 @@ LAYOUT_SOURCES  := $(wildcard layout/*.tcl)
 
 .PHONY: layout
 
-layout: build/layout/kumux_core.gds
+layout: build/layout/kumux_core.gds build/layout/kumux_channel.gds
 
 # every block script is sourced into one magic session by the cell above it, so any change
 # to one of them rebuilds every cell

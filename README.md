@@ -102,7 +102,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 | Path | Contents |
 |---|---|
 | analog/ | hand-written SPICE, one block a file: kumux_channel, kumux_bus_load, kumux_array (the row of channels and both bus loads), kumux_error_amp, kumux_output_stage, kumux_buffer, kumux_bias, kumux_core, kumux (top level) |
-| layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, and the driver write_cell.tcl |
+| layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, kumux_channel, the shared procedures kumux_draw.tcl and the driver write_cell.tcl |
 | rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
 | model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |
 | logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL and the gate netlist |
@@ -121,7 +121,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 A fresh machine of this project's kind has the tools (ngspice, Yosys, Icarus Verilog, Magic, KLayout, the SKY130 kit under $PDK_ROOT and signoff). The main commands:
 
 ```
-make         # builds the sequencer netlist and the drawn core (build/layout/kumux_core.gds)
+make         # builds the sequencer netlist, the drawn core and the drawn channel (build/layout/)
 make frame   # runs the whole circuit at tt, prints the frame and writes build/frame_tt.png
 make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
 ```

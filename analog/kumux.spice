@@ -12,10 +12,4 @@ xarray in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_
 * buffers and bias, loops closed at the output pins
 xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda
 + vdda vdda vss kumux_core
-
-* estimated wire load, 0.2 fF/um over 400 um each bus
-cwire_force_sig force_sig vss 80f
-cwire_sense_sig sense_sig vss 80f
-cwire_force_ref force_ref vss 80f
-cwire_sense_ref sense_ref vss 80f
 .ends kumux

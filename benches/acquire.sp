@@ -22,10 +22,6 @@ von on 0 {vddd}
 xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
 + smp on off off off off off off off off off off off off off off off on
 + en force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
-cwire_force_sig force_sig 0 80f
-cwire_sense_sig sense_sig 0 80f
-cwire_force_ref force_ref 0 80f
-cwire_sense_ref sense_ref 0 80f
 
 .control
 save v(xarray.hold0) v(xarray.hold_ref) v(in)

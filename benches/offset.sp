@@ -39,12 +39,6 @@ xarray in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_
 + smp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel_ref
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 
-* estimated wire load
-cwire_force_sig force_sig 0 80f
-cwire_sense_sig sense_sig 0 80f
-cwire_force_ref force_ref 0 80f
-cwire_sense_ref sense_ref 0 80f
-
 * buffers and bias
 xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
 

@@ -9,10 +9,6 @@ voff off 0 0
 xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
 + smp sel off off off off off off off off off off off off off off off sel
 + en force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
-cwire_force_sig force_sig 0 80f
-cwire_sense_sig sense_sig 0 80f
-cwire_force_ref force_ref 0 80f
-cwire_sense_ref sense_ref 0 80f
 
 xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda vdda 0 kumux_core
 cload_sig out_sig 0 {cload}

@@ -282,12 +282,14 @@ foreach {kumux_channel_name kumux_channel_net} {XMI3 smp_c XMI2 smp_t XMK1 en_c 
 # sample switch and its half-size dummies: two columns, each an nmos below a pmos on one
 # phase, the switch nmos with the pmos dummy on smp_t and the switch pmos with the nmos
 # dummy on smp_c; input strips keep their m1 on the side away from the hold strips
+# the switch strips are contacted over a fifth of their width, because full-width input and
+# hold strips face each other across every finger and coupled 3.8 fF into the hold node
 set kumux_channel_low $kumux_channel_rail(vss_sample)
 set kumux_channel_high $kumux_channel_rail(vdda_sample)
 kumux_channel_mos XMDN nfet_01v8_lvt 5.36 [expr {$kumux_channel_low + 2.66}] 3.75 0.15 2 ns b
-kumux_channel_mos XMSP pfet_01v8 5.36 [expr {$kumux_channel_high - 3.83}] 6 0.15 4 ns t \
+kumux_channel_mos XMSP pfet_01v8 5.36 [expr {$kumux_channel_high - 3.83}] 6 0.15 4 ns t diffcov 20 \
     viadrn -45 viasrc +45
-kumux_channel_mos XMSN nfet_01v8_lvt 8.41 [expr {$kumux_channel_low + 2.66}] 3.75 0.15 4 ns b \
+kumux_channel_mos XMSN nfet_01v8_lvt 8.41 [expr {$kumux_channel_low + 2.66}] 3.75 0.15 4 ns b diffcov 20 \
     viadrn +45 viasrc -45
 kumux_channel_mos XMDP pfet_01v8 8.41 [expr {$kumux_channel_high - 3.83}] 6 0.15 2 ns t
 

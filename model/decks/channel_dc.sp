@@ -20,10 +20,6 @@ von on 0 {vddd}
 xarray in rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest base
 + smp on off off off off off off off off off off off off off off off on
 + en force sense force_ref sense_ref vbn vdda 0 kumux_array
-cforce force 0 80f
-csense sense 0 80f
-cforce_ref force_ref 0 80f
-csense_ref sense_ref 0 80f
 
 .save v(in) v(sense)
 .control

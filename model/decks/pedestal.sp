@@ -20,10 +20,6 @@ voff off 0 0
 xarray in0 in1 in2 in3 in4 rest rest rest rest rest rest rest rest rest rest rest base
 + smp sel0 sel1 sel2 sel3 sel4 off off off off off off off off off off off off
 + en force sense force_ref sense_ref vbn vdda 0 kumux_array
-cforce force 0 80f
-csense sense 0 80f
-cforce_ref force_ref 0 80f
-csense_ref sense_ref 0 80f
 
 .save $saves
 .control

@@ -27,12 +27,6 @@ xarray in0 in1 rest rest rest rest rest rest rest rest rest rest rest rest rest 
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
 
-* estimated wire load of each bus, as in kumux
-cwire_force_sig force_sig 0 80f
-cwire_sense_sig sense_sig 0 80f
-cwire_force_ref force_ref 0 80f
-cwire_sense_ref sense_ref 0 80f
-
 cload_sig out_sig 0 10p
 cload_ref out_ref 0 10p
 

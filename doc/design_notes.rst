@@ -292,6 +292,23 @@ Offset samples that moved with the deck
    CPU and 0.93 GB, against about 297 s and 2.04 GB for the old deck, so the
    ten samples dropped from about 50 to 4 CPU minutes.
 
+Sequencer cells from the kit's layout
+   The whole-circuit benches simulated the sequencer's 48 kit cells from the
+   kit's SPICE, which has no wiring capacitance. signoff takes
+   ``parasitics = "c"`` for a kit cell only from a ``[[cell]]`` entry of that
+   name. Set in ``[library]``, it reached the project's cells instead and
+   stopped the run with "kumux_array has no layout", and with kumux_array's
+   own entry set back to ``""`` it left every kit cell on the schematic (the
+   same netlists and the same figure). With an entry for each cell, typed by
+   scripts/kit_cells.py from the flow's final netlist, the powerdown bench at
+   tt read 2.19 uA against 1.13 uA and used 450 s of CPU against 366 s, and
+   the settle bench at tt gave settle_ns 15.963 and 15.264 at 10 and 20 pF
+   against 15.987 and 15.320, and overlap_ns 0.369 against 0.218, in 799 s of
+   CPU against 642 s for its two runs (``signoff sim`` of each bench with and
+   without the entries, on commit ee7096e, while other simulations shared the
+   machine). Extracting the 48 cells took about 37 s of each run's wall time.
+   The netlists of kumux_core and kumux_array were the same in both runs.
+
 Layout
 ------
 

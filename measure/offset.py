@@ -1,4 +1,6 @@
-"""Offset bench: channel-to-channel spread of out_sig - out_ref, every input at one level."""
+"""Offset benches: channel-to-channel spread of a differential read, every input at one level."""
+
+import argparse
 
 import numpy as np
 
@@ -8,6 +10,9 @@ SLOT = 50e-9
 
 # the deck's select edges may drift this far from the 50 ns grid
 GRID_TOLERANCE = 0.1e-9
+
+OUTPUTS = ("v(out_sig)", "v(out_ref)")
+SENSE_BUSES = ("v(sense_sig)", "v(sense_ref)")
 
 
 def slot_starts(plot):
@@ -32,12 +37,29 @@ def slot_starts(plot):
     return starts
 
 
-def figures(plot):
+def figures(plot, pair=OUTPUTS):
+    """Spread and mean of the pair's difference at each slot's read time."""
+    signal, reference = pair
     at = slot_starts(plot) + readout.SAMPLE_DELAY
-    reads = waveform.sample(plot["time"], readout.differential(plot), at)
+    reads = waveform.sample(plot["time"], plot[signal] - plot[reference], at)
     return {"sigma_mv": waveform.spread(reads) * 1e3,
             "mean_mv": float(np.mean(reads)) * 1e3}
 
 
+def sense_figures(plot):
+    return figures(plot, SENSE_BUSES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sense", action="store_true",
+                        help="read sense_sig - sense_ref from array_offset.raw")
+    args = parser.parse_args(argv)
+    if args.sense:
+        readout.main(sense_figures, "array_offset.raw")
+    else:
+        readout.main(figures, "offset.raw")
+
+
 if __name__ == "__main__":
-    readout.main(figures, "offset.raw")
+    main()

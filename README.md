@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it
 | Consecutive selects both on at their handover (make before break), on transistors | at least 0.05 | 0.12635 | ns | ff_hot cload=10p | 0.12635 | 0.2899 | met on the schematic |
 | Slope at 1.1 V of the model's follower curve, fitted to a channel driving its bus load | at least 0.95 | 0.98148 |  | ss_cold | 0.98148 | 0.98177 | met on the schematic |
 
-Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its own configuration, row array_offset_sigma and planted fault, and the 40 MHz readout mode. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
+Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its planted fault, and the 40 MHz readout mode. The array's own configuration, signoff/kumux_array.toml, holds row array_offset_sigma with its deck (the array alone, read at the sense buses), which waits for the array's layout. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
@@ -107,11 +107,11 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 | model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |
 | logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL and the gate netlist |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints, hooks, the run script and the picture script |
-| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the layout picture script, the datasheet plot script and the CI cost script (CPU time by bench, run beside a CI run) |
+| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the script that types the kit cells' entries in signoff/kumux.toml, the layout picture script, the datasheet plot script and the CI cost script (CPU time by bench, run beside a CI run) |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurements that the benches' post steps run |
 | tests/ | Python tests, the sequencer's Icarus bench, the test inputs in tests/cases, and the planted faults in tests/faults |
-| signoff/ | the two sign-off configurations (kumux, kind models; kumux_core, kind analog), the copies of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations (kumux, kind models; kumux_core and kumux_array, kind analog), the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | records/ | recorded output of the runs kept outside CI |
 | doc/ | the datasheet, design review, design notes and plots |

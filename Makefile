@@ -37,10 +37,12 @@ frame: all deps
 	signoff sim signoff/kumux.toml frame --corner tt
 	SIGNOFF_VDD=1.8 SIGNOFF_VDDD=1.8 $(PYTHON) -m measure.show_frame $(FRAME_RUN)/frame.raw build/frame_tt.png
 
-# the committed picture of the drawn core
+# the committed pictures of the drawn core and channel array
 layout-png: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} scripts/layout_png.py \
 		build/layout/kumux_core.gds doc/kumux_core_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a python with the klayout module} scripts/layout_png.py \
+		build/layout/kumux_array.gds doc/kumux_array_layout.png
 
 # review runs kept in records/, failures too
 buffer-dc: all

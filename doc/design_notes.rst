@@ -389,3 +389,15 @@ Input and bus lines beside the hold and source strips
    1.29 fF from smp_c. The select switches were drawn the same way, which
    brought the sense line's wiring from 16.8 fF to 10.4 fF in each channel
    (3.0 fF of it to src, against 12.5 fF before).
+
+Hold feedthrough of the drawn switch
+   The feedthrough bench on the extracted array at tt read -55.7 dB against
+   the stretch row's -60 dB, where the schematic had read -102 to -106 dB,
+   because the schematic's devices carry no coupling between source and
+   drain strips. The extraction gave 3.8 fF from in0 to hold0, most of it
+   between the input and hold contact strips that face each other across
+   every finger of the sample switch. The switch devices are now contacted
+   over a fifth of each strip's width (the generator's ``diffcov`` 20, one
+   contact a strip), which brought the coupling to 1.9 fF and the bench at
+   ff_hot to -60.6 dB. A tenth gave the same 1.9 fF, because a strip keeps at
+   least one contact.

@@ -287,6 +287,15 @@ The sequencer, routed by the kit's stock OpenROAD flow, meets setup by
 violation. Its logic bench around the model counts 0 failures and its reset
 test 0 unknown outputs on the RTL and on the gate netlist.
 
+Since that run the benches simulate the flow's final netlist in place of
+Yosys's, and the flow builds no clock tree on the free-running clock. In the
+clean-clone CI run of commit CI16, the power-down current on the routed
+netlist is 1.943 uA at ff_hot, the routed block meets setup by 2.97 ns and hold
+by 0.150 ns with no cell on the free-running clock, and the reset test finds
+0 unknown outputs on the final netlist too. The other figures of that run
+differ from those above by under 0.1 mV, 0.05 ns, 0.02 mW and 0.01 % of
+span.
+
 Typical curves
 --------------
 

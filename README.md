@@ -27,7 +27,7 @@ kumux_array holds the channels in one row at one pitch: a dummy channel, signal 
 
 ## Results
 
-The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 04f2b8d (empty HOME, shared/ beside it, 8 cores), which ended SIGNOFF PASS. kumux_core is simulated from its Magic extraction in every row that holds it, while kumux_array (the channels and bus loads) and the synthesised sequencer stay schematic with their estimated wire loads. signoff marks a row "met" where every simulated cell is extracted or the figure comes from the flow (the core-alone stability rows and the flow rows) and "met on the schematic" where schematic cells take part. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last six rows are the project's own. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS: DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF and Iq 1.36 to 1.71 mA over the corners. All four planted faults were caught (fault_layout by LVS, fault_circuit by core_phase_margin at 15.5 to 16.7 degrees, fault_circuit_model by follower_gain at 0.860 to 0.863, fault_logic by logic_bench with 2909 failed checks).
+The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 04f2b8d (empty HOME, shared/ beside it, 8 cores), which ended SIGNOFF PASS. kumux_core is simulated from its Magic extraction in every row that holds it, while kumux_array (the channels and bus loads) stays schematic with its estimated wire loads and the sequencer is the flow's final netlist of kit cells, simulated from the kit's SPICE. signoff marks a row "met" where every simulated cell is extracted or the figure comes from the flow (the core-alone stability rows and the flow rows) and "met on the schematic" where schematic cells take part. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last seven rows are the project's own. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS: DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF and Iq 1.36 to 1.71 mA over the corners. All four planted faults were caught (fault_layout by LVS, fault_circuit by core_phase_margin at 15.5 to 16.7 degrees, fault_circuit_model by follower_gain at 0.860 to 0.863, fault_logic by logic_bench with 2909 failed checks).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it
 | Consecutive selects both on at their handover (make before break), on transistors | at least 0.05 | 0.12635 | ns | ff_hot cload=10p | 0.12635 | 0.2899 | met on the schematic |
 | Slope at 1.1 V of the model's follower curve, fitted to a channel driving its bus load | at least 0.95 | 0.98148 |  | ss_cold | 0.98148 | 0.98177 | met on the schematic |
 
-Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its own configuration, row array_offset_sigma and planted fault, and the 40 MHz readout mode. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
+Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its own configuration, row array_offset_sigma and planted fault, the 40 MHz readout mode, and the match of the routed sequencer's GDS against its typed netlist, which comes with the macro. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
@@ -93,7 +93,7 @@ kumux_core, both buffers and the bias slice, is drawn by Magic Tcl scripts on th
 
 The bias slice sits in the middle and the signal and reference buffers are mirrored about it, so both see the same bias wiring. In each buffer the two error amplifiers stand side by side in the same orientation above the output stage. Each amplifier's input pair is a common centroid of two rows (ABBA, then BAAB) with a dummy finger at each end, in its own n-well tied to the tail and ringed by its tap. The mirrors are interdigitated with dummies at the ends, each replica sits at the edge of its output device with the same finger width and length, and each 3 pF Miller capacitor is two cap_mim_m3_1 units of 27.3 um, as in the schematic. The sense and feedback pins face the channels (north) and the outputs and output-stage supply pins face the pads (south). The picture was drawn by `make layout-png` (scripts/layout_png.py with KLayout's Python module) from the GDS built at commit 7ce313e.
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `make flow`) from the same gate netlist that the benches simulate: 67.5 um by 67.5 um, with dont_touch on the sixteen select delay gates, the select OR gates, the output drivers and the clock gate, which the flow would otherwise remove. It meets setup by 1.59 ns and hold by 0.16 ns over its slow and fast corners with a 5 % derate, with no routing violation. The picture was drawn by scripts/layout_png.py --routed (the plot step of `make flow-png`) from the routed GDS of the flow bench in the CI run of commit 04f2b8d.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/) from Yosys's gate netlist: 67.5 um by 67.5 um, with dont_touch on the sixteen select delay gates, the select OR gates, the output drivers and the clock gate, which the flow would otherwise remove. The flow adds cells of its own (the gated clock's tree and clock loads, placement and hold buffers, a resized flop), so the build runs it once ahead of every bench and the benches simulate its final netlist, typed as kit-cell SPICE by scripts/verilog_to_spice.py in Yosys's port order. Clock tree synthesis is given the gated clock alone: the free-running clock reaches only the reset synchroniser, the trigger capture, the trigger latch and the clock gate, and a buffer toggling on it at 20 MHz would draw about 1.5 uA in power-down at ff_hot. The flow bench counts the cells between clk and those clock pins (none). The routed block meets setup by 2.97 ns and hold by 0.15 ns over its slow and fast corners with a 5 % derate, with no routing violation. The picture was drawn by scripts/layout_png.py --routed (the plot step of `make flow-png`) from the routed GDS of the flow bench in the CI run of commit 04f2b8d.
 
 ![Routed sequencer](doc/sequencer_routed.png)
 
@@ -105,9 +105,9 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 | layout/ | Magic Tcl scripts on the kit's device generators, one a cell: kumux_error_amp, kumux_output_stage, kumux_bias, kumux_buffer, kumux_core, and the driver write_cell.tcl |
 | rtl/ | kumux_sequencer.sv, synthesised by Yosys on sky130_fd_sc_hd |
 | model/ | the real-number model (kumux_model.sv, for Icarus), its parameter fit from block simulations, the model bench and the model's long records |
-| logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL and the gate netlist |
+| logic/ | the sequencer's self-checking Icarus bench around the model, and the reset test on the RTL, Yosys's netlist and the flow's final netlist |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: configuration, constraints, hooks, the run script and the picture script |
-| scripts/ | the synthesis script, the converter that types the gate netlist as kit-cell SPICE, the layout picture script, the datasheet plot script and the CI cost script (CPU time by bench, run beside a CI run) |
+| scripts/ | the synthesis script, the converter that types a gate netlist (the flow's final one for the benches) as kit-cell SPICE, the layout picture script, the datasheet plot script and the CI cost script (CPU time by bench, run beside a CI run) |
 | benches/ | plain ngspice decks, one a bench |
 | measure/ | the Python measurements that the benches' post steps run |
 | tests/ | Python tests, the sequencer's Icarus bench, the test inputs in tests/cases, and the planted faults in tests/faults |
@@ -121,12 +121,12 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/, `mak
 A fresh machine of this project's kind has the tools (ngspice, Yosys, Icarus Verilog, Magic, KLayout, the SKY130 kit under $PDK_ROOT and signoff). The main commands:
 
 ```
-make         # builds the sequencer netlist and the drawn core (build/layout/kumux_core.gds)
+make         # builds the sequencer (Yosys, then the OpenROAD flow, whose final netlist the benches simulate) and the drawn core (build/layout/kumux_core.gds)
 make frame   # runs the whole circuit at tt, prints the frame and writes build/frame_tt.png
 make test    # what CI runs: build from source, the Python tests, signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make test`, `make frame` and the recorded runs install the pinned Python packages of requirements.txt first. `make layout-png` redraws doc/kumux_core_layout.png from the built GDS. `make logic` runs the sequencer's bench and reset test through signoff, `make logic-reset` the reset test alone, `make flow` the OpenROAD flow bench, and `make flow-png` the flow followed by doc/sequencer_routed.png. `python3 scripts/datasheet_plots.py build/signoff DIR RUN` draws the datasheet's curves from a run of both configurations. The runs below are kept outside CI and write their output to records/:
+`make test`, `make frame` and the recorded runs install the pinned Python packages of requirements.txt first. `make layout-png` redraws doc/kumux_core_layout.png from the built GDS. `make logic` runs the sequencer's bench and reset test through signoff, `make logic-reset` the reset test alone, `make flow` the build's OpenROAD flow run into build/flow, and `make flow-png` draws doc/sequencer_routed.png from it. `python3 scripts/datasheet_plots.py build/signoff DIR RUN` draws the datasheet's curves from a run of both configurations. The runs below are kept outside CI and write their output to records/:
 
 | Target | Run |
 |---|---|
@@ -145,7 +145,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
-| signoff/kumux.toml | models | every whole-circuit row, with kumux_array and the sequencer as schematic and kumux_core from its extraction, the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
+| signoff/kumux.toml | models | every whole-circuit row, with kumux_array as schematic, the sequencer's routed netlist from the kit's SPICE and kumux_core from its extraction, the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
 The clean-clone run of `.ci/run` on commit 04f2b8d (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF PASS for both configurations in 18 min 59 s and used 117 CPU minutes (115 user, 2 system), as `/usr/bin/time -v` reported for the whole run. That is under the 180 CPU minutes that CI must stay within and the 150 it aims at; on a 2-core machine the same work would take about an hour (an estimate from the CPU time, not a run). The largest process of the run, a whole-circuit ngspice run, peaked at 2.07 GB resident, under the 2.5 GB allowed a run, and `make test` runs at most eight simulations at once (`JOBS` is the core count, at most 8), so CI needs at most about 17 GB. The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 115.7 of the 117 minutes (a process's last half second and processes shorter than that are missed).
 

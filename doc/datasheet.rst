@@ -289,7 +289,7 @@ test 0 unknown outputs on the RTL and on the gate netlist.
 
 Since that run the benches simulate the flow's final netlist in place of
 Yosys's, and the flow builds no clock tree on the free-running clock. In the
-clean-clone CI run of commit CI16, the power-down current on the routed
+clean-clone CI run of commit 4c051da, the power-down current on the routed
 netlist is 1.943 uA at ff_hot, the routed block meets setup by 2.97 ns and hold
 by 0.150 ns with no cell on the free-running clock, and the reset test finds
 0 unknown outputs on the final netlist too. The other figures of that run

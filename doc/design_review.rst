@@ -401,7 +401,13 @@ the later work, which are not built yet.
        bench counts the cells between clk and its clock pins in its final
        netlist (free_clock_cells), with a row of the project's own of at
        most 1.
-     - CI_DR23
+     - The clean-clone CI runs of commits ee7096e and 4c051da, both SIGNOFF
+       PASS: powerdown_current 1.943 uA at ff_hot on the routed netlist,
+       flow_free_clock_cells 0, setup slack 2.97 ns and hold slack 0.150 ns,
+       the reset test 0 unknown outputs on the final netlist, and settling
+       and select_overlap at ff_hot 14.95 ns and 0.142 ns. Run by hand here
+       with ``signoff sim`` at ff_hot, the powerdown bench read 12.92 uA on
+       the old final netlist and 1.94 uA on the new one.
    * - DR24
      - blocker (for the macro)
      - A macro whose schematic held Yosys's netlist would not match the

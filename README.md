@@ -27,35 +27,36 @@ kumux_array holds the channels in one row at one pitch: a dummy channel, signal 
 
 ## Results
 
-The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 04f2b8d (empty HOME, shared/ beside it, 8 cores), which ended SIGNOFF PASS. kumux_core is simulated from its Magic extraction in every row that holds it, while kumux_array (the channels and bus loads) stays schematic with its estimated wire loads and the sequencer is the flow's final netlist of kit cells, simulated from the kit's SPICE. signoff marks a row "met" where every simulated cell is extracted or the figure comes from the flow (the core-alone stability rows and the flow rows) and "met on the schematic" where schematic cells take part. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last seven rows are the project's own. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS: DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF and Iq 1.36 to 1.71 mA over the corners. All four planted faults were caught (fault_layout by LVS, fault_circuit by core_phase_margin at 15.5 to 16.7 degrees, fault_circuit_model by follower_gain at 0.860 to 0.863, fault_logic by logic_bench with 2909 failed checks).
+The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 4c051da (empty HOME, shared/ beside it, 8 cores), which ended SIGNOFF PASS. kumux_core is simulated from its Magic extraction in every row that holds it, while kumux_array (the channels and bus loads) stays schematic with its estimated wire loads and the sequencer is the flow's final netlist of kit cells, simulated from the kit's SPICE. signoff marks a row "met" where every simulated cell is extracted or the figure comes from the flow (the core-alone stability rows and the flow rows) and "met on the schematic" where schematic cells take part. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last seven rows are the project's own. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS: DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF and Iq 1.36 to 1.71 mA over the corners. All four planted faults were caught (fault_layout by LVS, fault_circuit by core_phase_margin at 15.5 to 16.7 degrees, fault_circuit_model by follower_gain at 0.860 to 0.863, fault_logic by logic_bench with 2909 failed checks).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.02989 | mV | tt | 0.02989 | 0.02989 | met on the schematic |
-| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.044045 | mV | ff_hot | 0.02989 | 0.044045 | met on the schematic |
-| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 17.627 | ns | ss_cold cload=10p | 14.951 | 17.627 | met on the schematic |
+| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.031558 | mV | tt | 0.031558 | 0.031558 | met on the schematic |
+| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.036182 | mV | ss_cold | 0.018489 | 0.036182 | met on the schematic |
+| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 17.615 | ns | ss_cold cload=10p | 14.946 | 17.615 | met on the schematic |
 | Buffer phase margin, 20 pF | at least 55 | 73.546 | deg | ff_hot cload=20p | 73.546 | 75.327 | met |
-| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 213.37 | ns | ss_cold | 178.48 | 213.37 | met on the schematic |
-| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.33003 | % | tt | 0.26084 | 0.33003 | met on the schematic |
+| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 213.35 | ns | ss_cold | 178.46 | 213.35 | met on the schematic |
+| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.32757 | % | tt | 0.26045 | 0.32757 | met on the schematic |
 | Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.2262 | mV | tt sample 6 | 0.56326 | 1.2262 | met on the schematic |
-| Active power during readout | at most 12 | 9.0289 | mW | tt | 9.0289 | 9.0289 | met on the schematic |
-| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 1.9304 | uA | ff_hot | 1.9304 | 1.9304 | met on the schematic |
-| Model settling time within 2 mV against the transistors | at most 3 | 0.69973 | ns | ss_cold | 0.61407 | 0.69973 | met on the schematic |
-| Settling within 2 mV, 20 pF | at most 25 | 17.031 | ns | ss_cold cload=20p | 14.144 | 17.031 | met on the schematic (stretch) |
+| Active power during readout | at most 12 | 9.0432 | mW | tt | 9.0432 | 9.0432 | met on the schematic |
+| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 1.9429 | uA | ff_hot | 1.9429 | 1.9429 | met on the schematic |
+| Model settling time within 2 mV against the transistors | at most 3 | 0.69973 | ns | ss_cold | 0.61408 | 0.69973 | met on the schematic |
+| Settling within 2 mV, 20 pF | at most 25 | 17.067 | ns | ss_cold cload=20p | 14.206 | 17.067 | met on the schematic (stretch) |
 | Hold-mode feedthrough | at most -60 | -101.94 | dB | ff_hot | -105.71 | -101.94 | met on the schematic (stretch) |
 | Self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 1.5943 | ns | tt | 1.5943 | 1.5943 | met |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1639 | ns | tt | 0.1639 | 0.1639 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.9702 | ns | tt | 2.9702 | 2.9702 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1495 | ns | tt | 0.1495 | 0.1495 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.00021122 | mV | ff_hot | 2.6548e-05 | 0.00021122 | met on the schematic |
-| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.13353 | mV | ff_hot | 0.1037 | 0.13353 | met on the schematic |
+| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.00028075 | mV | tt | 0.00014047 | 0.00028075 | met on the schematic |
+| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.13222 | mV | ff_hot | 0.10355 | 0.13222 | met on the schematic |
 | Signal buffer output stage current at rest, from its supply pin, within 35 % of 1.5 mA | at least 0.975, at most 2.025 | 1.7068 | mA | ff_hot | 1.3632 | 1.7068 | met |
-| Every slot of the first frame after a wake against the awake frame of the same inputs | at most 2 | 1.3472 | mV | ff_hot | 0.87816 | 1.3472 | met on the schematic |
-| Consecutive selects both on at their handover (make before break), on transistors | at least 0.05 | 0.12635 | ns | ff_hot cload=10p | 0.12635 | 0.2899 | met on the schematic |
+| Every slot of the first frame after a wake against the awake frame of the same inputs | at most 2 | 1.3969 | mV | ff_hot | 0.87053 | 1.3969 | met on the schematic |
+| Consecutive selects both on at their handover (make before break), on transistors | at least 0.05 | 0.14152 | ns | ff_hot cload=10p | 0.14152 | 0.35603 | met on the schematic |
+| Cells the flow put on the free-running clock ahead of its flops, latch and clock gate | at most 1 | 0 |  | tt | 0 | 0 | met |
 | Slope at 1.1 V of the model's follower curve, fitted to a channel driving its bus load | at least 0.95 | 0.98148 |  | ss_cold | 0.98148 | 0.98177 | met on the schematic |
 
-Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its own configuration, row array_offset_sigma and planted fault, the 40 MHz readout mode, and the match of the routed sequencer's GDS against its typed netlist, which comes with the macro. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
+Every row of the specification is met. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the parts of the plan that are not built yet: the drawn channel array with its own configuration, row array_offset_sigma and planted fault, the 40 MHz readout mode, and the match of the routed sequencer's GDS against its typed netlist, which comes with the macro. It also holds the CI run's CPU time, which was over its budget on this machine (below). The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz; the array is a schematic, so a drawn switch's drain-to-source fringe capacitance is not in it. The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
@@ -93,7 +94,7 @@ kumux_core, both buffers and the bias slice, is drawn by Magic Tcl scripts on th
 
 The bias slice sits in the middle and the signal and reference buffers are mirrored about it, so both see the same bias wiring. In each buffer the two error amplifiers stand side by side in the same orientation above the output stage. Each amplifier's input pair is a common centroid of two rows (ABBA, then BAAB) with a dummy finger at each end, in its own n-well tied to the tail and ringed by its tap. The mirrors are interdigitated with dummies at the ends, each replica sits at the edge of its output device with the same finger width and length, and each 3 pF Miller capacitor is two cap_mim_m3_1 units of 27.3 um, as in the schematic. The sense and feedback pins face the channels (north) and the outputs and output-stage supply pins face the pads (south). The picture was drawn by `make layout-png` (scripts/layout_png.py with KLayout's Python module) from the GDS built at commit 7ce313e.
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/) from Yosys's gate netlist: 67.5 um by 67.5 um, with dont_touch on the sixteen select delay gates, the select OR gates, the output drivers and the clock gate, which the flow would otherwise remove. The flow adds cells of its own (the gated clock's tree and clock loads, placement and hold buffers, a resized flop), so the build runs it once ahead of every bench and the benches simulate its final netlist, typed as kit-cell SPICE by scripts/verilog_to_spice.py in Yosys's port order. Clock tree synthesis is given the gated clock alone: the free-running clock reaches only the reset synchroniser, the trigger capture, the trigger latch and the clock gate, and a buffer toggling on it at 20 MHz would draw about 1.5 uA in power-down at ff_hot. The flow bench counts the cells between clk and those clock pins (none). The routed block meets setup by 2.97 ns and hold by 0.15 ns over its slow and fast corners with a 5 % derate, with no routing violation. The picture was drawn by scripts/layout_png.py --routed (the plot step of `make flow-png`) from the routed GDS of the flow bench in the CI run of commit 04f2b8d.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/) from Yosys's gate netlist: 67.5 um by 67.5 um, with dont_touch on the sixteen select delay gates, the select OR gates, the output drivers and the clock gate, which the flow would otherwise remove. The flow adds cells of its own (the gated clock's tree and clock loads, placement and hold buffers, a resized flop), so the build runs it once ahead of every bench and the benches simulate its final netlist, typed as kit-cell SPICE by scripts/verilog_to_spice.py in Yosys's port order. Clock tree synthesis is given the gated clock alone: the free-running clock reaches only the reset synchroniser, the trigger capture, the trigger latch and the clock gate, and a buffer toggling on it at 20 MHz would draw about 1.5 uA in power-down at ff_hot. The flow bench counts the cells between clk and those clock pins (none). The routed block meets setup by 2.97 ns and hold by 0.15 ns over its slow and fast corners with a 5 % derate, with no routing violation. The picture was drawn by scripts/layout_png.py --routed (the plot step of `make flow-png`) from the routed GDS of the build's flow run in the CI run of commit 4c051da.
 
 ![Routed sequencer](doc/sequencer_routed.png)
 
@@ -147,22 +148,23 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
 | signoff/kumux.toml | models | every whole-circuit row, with kumux_array as schematic, the sequencer's routed netlist from the kit's SPICE and kumux_core from its extraction, the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
-The clean-clone run of `.ci/run` on commit 04f2b8d (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF PASS for both configurations in 18 min 59 s and used 117 CPU minutes (115 user, 2 system), as `/usr/bin/time -v` reported for the whole run. That is under the 180 CPU minutes that CI must stay within and the 150 it aims at; on a 2-core machine the same work would take about an hour (an estimate from the CPU time, not a run). The largest process of the run, a whole-circuit ngspice run, peaked at 2.07 GB resident, under the 2.5 GB allowed a run, and `make test` runs at most eight simulations at once (`JOBS` is the core count, at most 8), so CI needs at most about 17 GB. The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 115.7 of the 117 minutes (a process's last half second and processes shorter than that are missed).
+The clean-clone run of `.ci/run` on commit 4c051da (empty HOME, shared/ beside it, 8 cores, nothing else running but a few seconds of Magic and KLayout) ended SIGNOFF PASS for both configurations in 36 min 13 s and used 226.6 CPU minutes (224.6 user, 2.1 system), as `/usr/bin/time -v` reported for the whole run. That is over the 180 CPU minutes that CI must stay within, and it stands in signoff/pending. The machine itself ran at about half the speed of the run of commit 04f2b8d, which took 117 CPU minutes: every bench took 1.6 to 2.2 times its CPU time of that run, the ones whose work did not change too (the model bench 3.3 against 1.5 minutes, the flow 2.4 against 1.2, the logic bench 2.6 against 1.1, the offset bench, which holds no sequencer, 6.9 against 4.3), and each bench's share stayed within 2 points. The largest process, a whole-circuit ngspice run, peaked at 2.10 GB resident (2,204,532 KiB), under the 2.5 GB allowed a run, and `make test` runs at most eight simulations at once (`JOBS` is the core count, at most 8). The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 224.6 of the 226.6 minutes (a process's last half second and processes shorter than that are missed).
 
 | Bench | Runs | CPU minutes | Share | Peak memory of a run (MB) |
 |---|---|---|---|---|
-| frame | 3 corners | 34.9 | 30 % | 2021 |
-| wake | 3 corners | 23.4 | 20 % | 2019 |
-| settle | 3 corners x 2 loads | 17.8 | 15 % | 2019 |
-| inl | 3 corners | 14.5 | 13 % | 2019 |
-| overload | 3 corners | 10.4 | 9 % | 2019 |
-| offset | tt x 10 samples | 4.3 | 4 % | 906 |
-| powerdown | ff_hot | 3.6 | 3 % | 2019 |
-| model | 3 corners | 1.5 | 1 % | 906 |
-| flow | once | 1.2 | 1 % | 622 |
-| logic | once | 1.1 | 1 % | 484 |
-| planted faults of kumux.toml | 2 faults | 1.0 | 1 % | 484 |
-| stability, both configurations | 3 corners each | 0.7 | 1 % | 485 |
-| the rest (follower, feedthrough, DRC, LVS, extraction, the core's faults, build and Python tests) | | 1.2 | 1 % | 906 |
+| frame | 3 corners | 67.4 | 30 % | 2149 |
+| wake | 3 corners | 46.3 | 21 % | 2147 |
+| settle | 3 corners x 2 loads | 33.6 | 15 % | 2146 |
+| inl | 3 corners | 28.0 | 12 % | 2147 |
+| overload | 3 corners | 18.6 | 8 % | 2147 |
+| offset | tt x 10 samples | 6.9 | 3 % | 906 |
+| powerdown | ff_hot | 5.8 | 3 % | 2146 |
+| model | 3 corners | 3.3 | 1 % | 906 |
+| planted faults of kumux.toml | 2 faults | 3.0 | 1 % | 484 |
+| build (with the flow run whose final netlist the benches simulate) and Python tests | | 2.8 | 1 % | 619 |
+| logic | once | 2.6 | 1 % | 484 |
+| flow | once | 2.4 | 1 % | 619 |
+| stability, both configurations | 3 corners each | 1.8 | 1 % | 485 |
+| the rest (follower, feedthrough, DRC, LVS, extraction, the core's faults) | | 1.3 | 1 % | 962 |
 
-Earlier clean-clone runs took 164 CPU minutes (commit 78f82e1) and 170 (commit 4ecf987) on another machine of the same size. Most of the cut since then is the offset bench, whose ten samples ran the whole circuit with the sequencer through a wake (about 50 CPU minutes) and now drive the selects from sources (4.3 minutes). The first CI run with the drawn core used 213 CPU minutes; the kit's own ngspice start-up lines, given in each configuration's `[spice] init`, cut the settle deck from 372 s to 192 s on one thread, as the design notes describe.
+The run of commit 04f2b8d took 18 min 59 s and 117 CPU minutes with the sequencer as Yosys wrote it; earlier clean-clone runs took 164 CPU minutes (commit 78f82e1) and 170 (commit 4ecf987) on another machine of the same size. Most of the cut since then is the offset bench, whose ten samples ran the whole circuit with the sequencer through a wake (about 50 CPU minutes) and now drive the selects from sources. The first CI run with the drawn core used 213 CPU minutes; the kit's own ngspice start-up lines, given in each configuration's `[spice] init`, cut the settle deck from 372 s to 192 s on one thread, as the design notes describe.

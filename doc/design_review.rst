@@ -368,6 +368,19 @@ built yet, and stand in signoff/pending.
        at 2.07 GB resident (a whole-circuit ngspice run), and an offset sample
        at 0.91 GB, stated in the README.
 
+Once the array was drawn, DR17 and DR18 were run again on it. LVS of the
+drawn array (signoff/kumux_array.toml) matches a schematic with no well
+diodes, and Magic's extraction makes none, so the follower's p-well and deep
+n-well junctions are absent from every simulated netlist, as the schematic
+run with and without them recorded (design notes). The labels hold0 to
+hold15 and hold_ref in the array's top cell keep those names in the flat
+extraction, so the feedthrough bench reaches xarray.hold0 there; the two
+dummies' hold nodes come out unnamed. On the extraction the feedthrough row
+first read -55.7 dB at tt, because the drawn sample switch couples its input
+and hold strips, and it read -61.6, -62.6 and -60.6 dB at tt, ss_cold and
+ff_hot after the switch contacts were cut to one a strip (``signoff sim`` of
+the feedthrough bench here; the final CI run is in the README).
+
 Review of the routed sequencer
 ------------------------------
 

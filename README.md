@@ -23,7 +23,7 @@ clk rst_n trig sleep ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake
 
 Each follower drives its bus pair through two switches. The force switch carries the 200 uA bus-load current, and the buffer takes its input from the sense bus, which carries no DC current, so the switch drop never reaches the output.
 
-kumux_array holds the channels in one row at one pitch: a dummy channel, signal channels 0 to 7, the reference channel, signal channels 8 to 15 and a second dummy, with both bus loads. A linear gradient along the row then gives the reference the mean offset of the signal channels, and the end channels see the same neighbours as the inner ones. The dummies have their input, sample gate, select and sleep tie on vss. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um, because the kit's generator draws at most 30 um a side. The array is still a schematic, and the benches add an estimated 80 fF to each of its four buses.
+kumux_array holds the channels in one row at one pitch: a dummy channel, signal channels 0 to 7, the reference channel, signal channels 8 to 15 and a second dummy, with both bus loads. A linear gradient along the row then gives the reference the mean offset of the signal channels, and the end channels see the same neighbours as the inner ones. The dummies have their input, sample gate, select and sleep tie on vss. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um, because the kit's generator draws at most 30 um a side. The array is drawn, and every bench simulates its Magic extraction, so the buses carry their own wiring in place of the 80 fF a bus that the benches once added.
 
 ## Results
 
@@ -88,6 +88,10 @@ Reset leaves the circuit asleep. Only a trigger ends the asleep state. The edge 
 
 ## Layout
 
+kumux_array is drawn by layout/kumux_array.tcl, which places 19 channels of layout/kumux_channel.tcl at a pitch of 20 um and the two bus loads of layout/kumux_bus_loads.tcl at the east end: 448 um by 91.8 um (41,126 um2 as signoff reports it). Each channel is 20 um by 71.3 um. Its four 15.8 um MIM units stand in one column over its own devices, top plate on the hold node. The follower's ten fingers of 5/0.5 um lie in their own p-well, tied to the follower's source, over a deep n-well with an n-well ring on vdda. The sample switch and its half-size dummies sit beside the hold node in two columns of one phase each, and the force and sense select switches sit at the bus edge. The force and sense buses run on metal3 above the row (force_sig, force_ref, then the two sense buses, each between vss lines), and smp and wake run below it, so no control line crosses a sense bus. The two bus loads are interdigitated in one row of 42 fingers with a dummy at each end. signoff/kumux_array.toml judges the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the offset row at the sense buses and the planted fault fault_array_layout). The picture was drawn by `make layout-png` (scripts/layout_png.py) from the GDS built at commit ARRAYCOMMIT.
+
+![Drawn channel array](doc/kumux_array_layout.png)
+
 kumux_core, both buffers and the bias slice, is drawn by Magic Tcl scripts on the kit's device generators and measures 299.2 um by 128 um (38,298 um2 as signoff reports it). `make layout` writes build/layout/kumux_core.gds. No GDS, .mag file or extraction is committed.
 
 ![Drawn core](doc/kumux_core_layout.png)
@@ -146,7 +150,8 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/kumux_core.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the stability bench of kumux_core alone, and the planted faults fault_layout and fault_circuit |
-| signoff/kumux.toml | models | every whole-circuit row, with kumux_array as schematic, the sequencer's routed netlist from the kit's SPICE and kumux_core from its extraction, the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
+| signoff/kumux_array.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the offset row of kumux_array alone (ten mismatch samples at tt, read at the sense buses with smp and the selects from sources), and the planted fault fault_array_layout |
+| signoff/kumux.toml | models | every whole-circuit row, with kumux_array and kumux_core from their extractions and the sequencer's routed netlist of kit cells, each extracted from the kit's own layout (capacitance only), the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
 The clean-clone run of `.ci/run` on commit 4c051da (empty HOME, shared/ beside it, 8 cores, nothing else running but a few seconds of Magic and KLayout) ended SIGNOFF PASS for both configurations in 36 min 13 s and used 226.6 CPU minutes (224.6 user, 2.1 system), as `/usr/bin/time -v` reported for the whole run. That is over the 180 CPU minutes that CI must stay within, and it stands in signoff/pending. The machine itself ran at about half the speed of the run of commit 04f2b8d, which took 117 CPU minutes: every bench took 1.6 to 2.2 times its CPU time of that run, the ones whose work did not change too (the model bench 3.3 against 1.5 minutes, the flow 2.4 against 1.2, the logic bench 2.6 against 1.1, the offset bench, which holds no sequencer, 6.9 against 4.3), and each bench's share stayed within 2 points. The largest process, a whole-circuit ngspice run, peaked at 2.10 GB resident (2,204,532 KiB), under the 2.5 GB allowed a run, and `make test` runs at most eight simulations at once (`JOBS` is the core count, at most 8). The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 224.6 of the 226.6 minutes (a process's last half second and processes shorter than that are missed).
 

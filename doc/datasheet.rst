@@ -142,19 +142,22 @@ at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
 .. image:: datasheet_timing.png
 
 The timing diagram is the awake frame of the frame bench at tt in the CI run
-of commit 04f2b8d (the second frame of that run), drawn by
+of commit a6deba9 (the second frame of that run), drawn by
 scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
 shows its shape only and is not to scale.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 04f2b8d, in which
-both configurations ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
+Every figure below comes from the clean-clone CI run of commit a6deba9, in which
+every row passed, kumux_array.toml and kumux_core.toml ended SIGNOFF PASS and
+kumux.toml SIGNOFF FAIL on the planted fault fault_circuit_model, which the
+drawn channel does not carry yet. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
-resistors and capacitors low). "Extracted core" means kumux_core simulated
-from its Magic extraction; the channel array (channels and bus loads) and the
-sequencer are schematic. Active power is stated at tt and power-down current at ff_hot,
+resistors and capacitors low). "Extracted" means simulated from the Magic
+extraction of the drawn kumux_array and kumux_core, capacitance only, and for
+the kit cells of the routed sequencer from the kit's own layout, extracted the
+same way. Active power is stated at tt and power-down current at ff_hot,
 where leakage is highest, and the offset at tt over ten mismatch samples.
 
 .. list-table::
@@ -170,25 +173,25 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - Source
    * - Settling within 2 mV, 0.4 V step, 10 pF
      - at most 35
-     - 15.99
-     - 17.63
-     - 14.95
+     - 16.07
+     - 17.74
+     - 14.97
      - ns
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Settling within 2 mV, 0.4 V step, 20 pF
      - at most 25 (stretch)
-     - 15.32
-     - 17.03
-     - 14.14
+     - 15.39
+     - 17.17
+     - 14.2
      - ns
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Frame read error at 20 MHz against a settled read
      - at most 2
-     - 0.0299
-     - 0.03628
-     - 0.04404
+     - 0.1191
+     - 0.03511
+     - 0.02332
      - mV
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Buffer phase margin, 20 pF
      - at least 55
      - 74.12
@@ -205,102 +208,95 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - extracted core
    * - Wake-up to a first sample within 2 mV
      - at most 1000
-     - 194.2
-     - 213.4
-     - 178.5
+     - 211
+     - 230.6
+     - 193.1
      - ns
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - First frame after a wake against an awake frame
      - at most 2
-     - 1.105
-     - 0.8782
-     - 1.347
+     - 0.9826
+     - 0.8869
+     - 1.242
      - mV
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Integral nonlinearity, evenly spaced frame
      - at most 0.5
-     - 0.33
-     - 0.2726
-     - 0.2608
+     - 0.4114
+     - 0.3204
+     - 0.3576
      - % of span
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Hold feedthrough, 100 kHz to 100 MHz
      - at most -60 (stretch)
-     - -103.6
-     - -105.7
-     - -101.9
+     - -61.61
+     - -62.56
+     - -60.6
      - dB
-     - extracted core, schematic array
+     - extracted array and core
    * - Overload recovery of the next slot
      - at most 2
-     - 0.1133
-     - 0.1037
-     - 0.1335
+     - 0.1841
+     - 0.193
+     - 0.1895
      - mV
-     - extracted core, schematic array
+     - extracted array, core and kit cells
    * - Select overlap at the handover
      - at least 0.05
-     - 0.2149
-     - 0.2899
-     - 0.1263
+     - 0.3597
+     - 0.536
+     - 0.2093
      - ns
-     - schematic sequencer cells
+     - extracted array, core and kit cells
    * - Follower slope at 1.1 V, the model's term
      - at least 0.95
-     - 0.9817
-     - 0.9815
-     - 0.9818
+     - 0.9823
+     - 0.9819
+     - 0.9825
      - 
-     - schematic array, model fit
+     - extracted array, model fit
    * - Model settling against the transistors
      - at most 3
-     - 0.6141
-     - 0.6997
-     - 0.6411
+     - 0.6151
+     - 0.7401
+     - 0.6845
      - ns
-     - model and extracted core
+     - model and extracted array and core
    * - Channel offset sigma, 10 mismatch samples
      - at most 4
-     - 0.563 to 1.23
+     - 0.695 to 1.18
      -
      -
      - mV
-     - extracted core, schematic array
+     - extracted array and core
    * - Active power during readout
      - at most 12
-     - 9.029
+     - 9.066
      -
      -
      - mW
-     - extracted core, schematic array and sequencer
+     - extracted array, core and kit cells
    * - Power-down current, clock running
      - at most 10
      -
      -
-     - 1.930
+     - 2.958
      - uA
-     - extracted core, schematic array and sequencer
+     - extracted array, core and kit cells
 
 The sequencer, routed by the kit's stock OpenROAD flow, meets setup by
-1.59 ns and hold by 0.164 ns over its slow (ss, 100 C, 1.6 V) and fast
+2.97 ns and hold by 0.150 ns over its slow (ss, 100 C, 1.6 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, with no routing
-violation. Its logic bench around the model counts 0 failures and its reset
-test 0 unknown outputs on the RTL and on the gate netlist.
-
-Since that run the benches simulate the flow's final netlist in place of
-Yosys's, and the flow builds no clock tree on the free-running clock. In the
-clean-clone CI run of commit 4c051da, the power-down current on the routed
-netlist is 1.943 uA at ff_hot, the routed block meets setup by 2.97 ns and hold
-by 0.150 ns with no cell on the free-running clock, and the reset test finds
-0 unknown outputs on the final netlist too. The other figures of that run
-differ from those above by under 0.1 mV, 0.05 ns, 0.02 mW and 0.01 % of
-span.
+violation and no cell of the flow's on the free-running clock. The benches
+simulate its final netlist. Its logic bench around the model counts 0
+failures and its reset test 0 unknown outputs on the RTL, on Yosys's netlist
+and on the flow's final netlist.
 
 Typical curves
 --------------
 
 The curves are drawn by scripts/datasheet_plots.py from the run folders of the
-CI run of commit 04f2b8d: settling from the settle bench (the rising step of
+CI run of commit a6deba9: settling from the settle bench (the rising step of
 slot 2 at 10 and 20 pF), the INL residual from the inl bench, wake-up from both
 runs of the wake bench (buses starting at vss and at vdd), and the loop gain
 of the extracted signal buffer from the stability bench of kumux_core alone.
@@ -342,9 +338,10 @@ core alone, and a start-up), so no fitted numbers are stored.
 The model bench runs that fit and compares the model's settling time with
 that of the transistors on the same step (two channels, the reference, the
 bus loads and the extracted core, driven by sources with 1 ns edges). The
-difference is 0.61 ns at tt, 0.70 ns at ss_cold and 0.64 ns at ff_hot
-(CI run of commit 04f2b8d), against a limit of 3 ns. The model's INL on the
-evenly spaced frame is 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %,
+difference is 0.62 ns at tt, 0.74 ns at ss_cold and 0.68 ns at ff_hot
+(CI run of commit a6deba9), against a limit of 3 ns. The model's INL on the
+evenly spaced frame was 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %
+in the CI run of commit 04f2b8d (0.32 to 0.41 % on the drawn array now),
 because its pedestal is a straight line. The model's long records (model
 figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)
 give a static INL of 0.134, 0.158 and 0.128 % at tt, ss_cold and ff_hot, and

@@ -400,4 +400,6 @@ Hold feedthrough of the drawn switch
    over a fifth of each strip's width (the generator's ``diffcov`` 20, one
    contact a strip), which brought the coupling to 1.9 fF and the bench at
    ff_hot to -60.6 dB. A tenth gave the same 1.9 fF, because a strip keeps at
-   least one contact.
+   least one contact. The CI run of commit a6deba9 read -61.6, -62.6 and
+   -60.6 dB at tt, ss_cold and ff_hot, a margin of 0.6 dB where the table of
+   commit 78f82e1 had 52 dB on the schematic.

@@ -380,6 +380,11 @@ first read -55.7 dB at tt, because the drawn sample switch couples its input
 and hold strips, and it read -61.6, -62.6 and -60.6 dB at tt, ss_cold and
 ff_hot after the switch contacts were cut to one a strip (``signoff sim`` of
 the feedthrough bench here; the final CI run is in the README).
+DR18's last test no longer holds on the drawn array: in the CI run of commit
+a6deba9 follower_gain read 0.982 to 0.983 on the extraction, so
+fault_circuit_model, whose patch edits the channel's schematic, went
+uncaught. The same slip is not yet planted in the channel's layout, and the
+miss stands in signoff/pending.
 
 Review of the routed sequencer
 ------------------------------

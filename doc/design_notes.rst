@@ -403,3 +403,18 @@ Hold feedthrough of the drawn switch
    least one contact. The CI run of commit a6deba9 read -61.6, -62.6 and
    -60.6 dB at tt, ss_cold and ff_hot, a margin of 0.6 dB where the table of
    commit 78f82e1 had 52 dB on the schematic.
+
+INL margin on the drawn array
+   The CI run of commit a6deba9 read the INL row at 0.32 to 0.41 % against
+   0.5 %, where the table of commit 78f82e1 had 0.26 to 0.33 % on the
+   schematic, so the margin at tt fell from 0.17 to 0.09 % of span. Three
+   runs of the inl bench at tt with ``signoff sim`` narrowed it down. With the
+   kit cells back on the kit's SPICE it read 0.424 %, and with the sample
+   switch contacted over its whole width 0.410 %, so neither the kit cells'
+   extraction nor the switch contacts caused it. The schematic array with the
+   extracted bus totals as lumped capacitors (238, 261, 130 and 62 fF) read
+   0.328 %, so the buses' load and its imbalance between the signal and
+   reference pairs did not either. The rise comes with the extracted channel
+   itself. Its hold node carries 124 fF of wiring, most of it to vss, and
+   6.3 fF to the follower's source. Which of these makes the first frame
+   after a wake depend on the level was not found in these runs.

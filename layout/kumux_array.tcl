@@ -10,19 +10,6 @@ set kumux_array_units [units]
 units microns
 select clear
 
-proc kumux_array_place {cell name x y} {
-    box $x $y $x $y
-    getcell $cell child 0 0
-    identify $name
-    select clear
-}
-
-# a pin of a placed subcell, moved into this cell
-proc kumux_array_pin {cell pin x y} {
-    lassign [dict get $::kumux_pins($cell) $pin] layer x1 y1 x2 y2
-    return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-}
-
 # via2 across a metal2 stub where it meets a metal3 line
 proc kumux_array_via2 {x1 x2 y1 y2} {
     set middle [expr {($x1 + $x2) / 2.0}]
@@ -92,11 +79,11 @@ foreach kumux_array_channel $kumux_array_channels {
     } else {
         set kumux_array_name x$kumux_array_channel
     }
-    kumux_array_place kumux_channel $kumux_array_name $kumux_array_x $kumux_array_row_y
+    kumux_place kumux_channel $kumux_array_name $kumux_array_x $kumux_array_row_y
     set kumux_array_origin($kumux_array_channel) $kumux_array_x
     set kumux_array_x [expr {$kumux_array_x + $kumux_array_pitch}]
 }
-kumux_array_place kumux_bus_loads XLOADS $kumux_array_load_x $kumux_array_load_y
+kumux_place kumux_bus_loads XLOADS $kumux_array_load_x $kumux_array_load_y
 
 # buses and control lines
 foreach kumux_array_name {force_sig force_ref} {
@@ -121,7 +108,7 @@ foreach kumux_array_band [list $kumux_array_tie $kumux_array_line(shield_low) \
     kumux_rect metal3 0 $kumux_array_low $kumux_array_row_end $kumux_array_high
     kumux_array_via2 0 1.0 $kumux_array_low $kumux_array_high
 }
-set kumux_array_west(vss) [kumux_array_pin kumux_channel vss $kumux_array_row_x $kumux_array_row_y]
+set kumux_array_west(vss) [kumux_subcell_pin kumux_channel vss $kumux_array_row_x $kumux_array_row_y]
 kumux_array_rail $kumux_array_west(vss) metal2 $kumux_array_row_x 0.5
 
 # stubs up to the buses, the reference channel to the _ref pair
@@ -129,7 +116,7 @@ foreach kumux_array_channel $kumux_array_channels {
     set kumux_array_x $kumux_array_origin($kumux_array_channel)
     set kumux_array_side [expr {$kumux_array_channel eq "ref" ? "ref" : "sig"}]
     foreach kumux_array_pin_name {force sense} {
-        lassign [kumux_array_pin kumux_channel $kumux_array_pin_name $kumux_array_x $kumux_array_row_y] \
+        lassign [kumux_subcell_pin kumux_channel $kumux_array_pin_name $kumux_array_x $kumux_array_row_y] \
             kumux_array_layer kumux_array_x1 kumux_array_y1 kumux_array_x2 kumux_array_y2
         lassign $kumux_array_line(${kumux_array_pin_name}_$kumux_array_side) kumux_array_low kumux_array_high
         kumux_rect metal2 $kumux_array_x1 $kumux_array_row_top $kumux_array_x2 $kumux_array_high
@@ -144,7 +131,7 @@ foreach kumux_array_channel $kumux_array_channels {
     set kumux_array_x $kumux_array_origin($kumux_array_channel)
     set kumux_array_suffix [expr {$kumux_array_channel eq "ref" ? "_ref" : $kumux_array_channel}]
     foreach kumux_array_pin_name {in smp sel en} {
-        lassign [kumux_array_pin kumux_channel $kumux_array_pin_name $kumux_array_x $kumux_array_row_y] \
+        lassign [kumux_subcell_pin kumux_channel $kumux_array_pin_name $kumux_array_x $kumux_array_row_y] \
             kumux_array_layer kumux_array_x1 kumux_array_y1 kumux_array_x2 kumux_array_y2
         if {[string match dummy* $kumux_array_channel]} {
             set kumux_array_band $kumux_array_tie
@@ -165,10 +152,10 @@ foreach kumux_array_channel $kumux_array_channels {
 }
 
 # bus loads: vss on metal1 and vbn on metal2, so the two routes cross without touching
-set kumux_array_load(vss) [kumux_array_pin kumux_bus_loads vss $kumux_array_load_x $kumux_array_load_y]
-set kumux_array_load(vbn) [kumux_array_pin kumux_bus_loads vbn $kumux_array_load_x $kumux_array_load_y]
-set kumux_array_east(vss) [kumux_array_pin kumux_channel vss $kumux_array_row_x $kumux_array_row_y]
-set kumux_array_east(vbn) [kumux_array_pin kumux_channel vbn $kumux_array_row_x $kumux_array_row_y]
+set kumux_array_load(vss) [kumux_subcell_pin kumux_bus_loads vss $kumux_array_load_x $kumux_array_load_y]
+set kumux_array_load(vbn) [kumux_subcell_pin kumux_bus_loads vbn $kumux_array_load_x $kumux_array_load_y]
+set kumux_array_east(vss) [kumux_subcell_pin kumux_channel vss $kumux_array_row_x $kumux_array_row_y]
+set kumux_array_east(vbn) [kumux_subcell_pin kumux_channel vbn $kumux_array_row_x $kumux_array_row_y]
 foreach {kumux_array_name kumux_array_layer kumux_array_column} [list \
         vss metal1 $kumux_array_vss_x vbn metal2 $kumux_array_vbn_x] {
     set kumux_array_rail_y [kumux_array_middle $kumux_array_east($kumux_array_name)]
@@ -187,8 +174,8 @@ foreach {kumux_array_name kumux_array_layer kumux_array_column} [list \
 }
 
 # force buses of the loads up to their lines, the lower one on the outer riser
-set kumux_array_load(force_sig) [kumux_array_pin kumux_bus_loads force_sig $kumux_array_load_x $kumux_array_load_y]
-set kumux_array_load(force_ref) [kumux_array_pin kumux_bus_loads force_ref $kumux_array_load_x $kumux_array_load_y]
+set kumux_array_load(force_sig) [kumux_subcell_pin kumux_bus_loads force_sig $kumux_array_load_x $kumux_array_load_y]
+set kumux_array_load(force_ref) [kumux_subcell_pin kumux_bus_loads force_ref $kumux_array_load_x $kumux_array_load_y]
 set kumux_array_risers [list force_sig $kumux_array_inner_riser force_ref $kumux_array_outer_riser]
 if {[lindex $kumux_array_load(force_sig) 2] < [lindex $kumux_array_load(force_ref) 2]} {
     set kumux_array_risers [list force_sig $kumux_array_outer_riser force_ref $kumux_array_inner_riser]
@@ -208,7 +195,7 @@ foreach {kumux_array_name kumux_array_riser} $kumux_array_risers {
 foreach kumux_array_channel $kumux_array_channels {
     if {[string match dummy* $kumux_array_channel]} continue
     set kumux_array_suffix [expr {$kumux_array_channel eq "ref" ? "_ref" : $kumux_array_channel}]
-    set kumux_array_shape [kumux_array_pin kumux_channel hold $kumux_array_origin($kumux_array_channel) \
+    set kumux_array_shape [kumux_subcell_pin kumux_channel hold $kumux_array_origin($kumux_array_channel) \
         $kumux_array_row_y]
     kumux_rect {*}$kumux_array_shape
     label hold$kumux_array_suffix center [lindex $kumux_array_shape 0]
@@ -224,7 +211,7 @@ dict set kumux_array_pins smp [list metal3 $kumux_array_row_x [lindex $kumux_arr
     $kumux_array_row_end [lindex $kumux_array_smp 1]]
 dict set kumux_array_pins wake [list metal3 $kumux_array_row_x [lindex $kumux_array_wake 0] \
     $kumux_array_row_end [lindex $kumux_array_wake 1]]
-lassign [kumux_array_pin kumux_channel vdda $kumux_array_row_x $kumux_array_row_y] \
+lassign [kumux_subcell_pin kumux_channel vdda $kumux_array_row_x $kumux_array_row_y] \
     kumux_array_layer kumux_array_x1 kumux_array_y1 kumux_array_x2 kumux_array_y2
 dict set kumux_array_pins vdda [list $kumux_array_layer $kumux_array_row_x $kumux_array_y1 \
     [expr {$kumux_array_row_x + 1.0}] $kumux_array_y2]
@@ -232,13 +219,4 @@ lassign $kumux_array_east(vbn) kumux_array_layer kumux_array_x1 kumux_array_y1 k
 dict set kumux_array_pins vbn [list $kumux_array_layer [expr {$kumux_array_row_end - 1.0}] $kumux_array_y1 \
     $kumux_array_row_end $kumux_array_y2]
 dict set kumux_array_pins vss $kumux_array_spine
-dict for {kumux_array_name kumux_array_shape} $kumux_array_pins {
-    kumux_rect {*}$kumux_array_shape
-    label $kumux_array_name center [lindex $kumux_array_shape 0]
-}
-
-select clear
-box 0 0 0 0
-units {*}$kumux_array_units
-
-set ::kumux_pins(kumux_array) $kumux_array_pins
+kumux_finish kumux_array $kumux_array_pins $kumux_array_units

@@ -10,19 +10,6 @@ set kumux_buffer_units [units]
 units microns
 select clear
 
-proc kumux_buffer_place {cell name x y} {
-    box $x $y $x $y
-    getcell $cell child 0 0
-    identify $name
-    select clear
-}
-
-# a pin of a placed subcell, moved into this cell
-proc kumux_buffer_pin {cell pin x y} {
-    lassign [dict get $::kumux_pins($cell) $pin] layer x1 y1 x2 y2
-    return [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-}
-
 # metal2 from a pin along its own x to a metal1 track, with the via on the track
 proc kumux_buffer_drop {rect track} {
     lassign $rect layer x1 y1 x2 y2
@@ -49,18 +36,18 @@ set kumux_buffer_in_track [expr {$kumux_buffer_amp_top + 0.8}]
 set kumux_buffer_fb_track [expr {$kumux_buffer_amp_top + 1.9}]
 set kumux_buffer_height [expr {$kumux_buffer_amp_top + 2.8}]
 
-kumux_buffer_place kumux_output_stage XOUT $kumux_buffer_stage_x 0
-kumux_buffer_place kumux_error_amp XEN $kumux_buffer_xen $kumux_buffer_amp_y
-kumux_buffer_place kumux_error_amp XEP $kumux_buffer_xep $kumux_buffer_amp_y
+kumux_place kumux_output_stage XOUT $kumux_buffer_stage_x 0
+kumux_place kumux_error_amp XEN $kumux_buffer_xen $kumux_buffer_amp_y
+kumux_place kumux_error_amp XEP $kumux_buffer_xep $kumux_buffer_amp_y
 
 foreach kumux_buffer_name {gn pb gp out vdda_out vbn en vdda vss} {
-    set kumux_buffer_stage($kumux_buffer_name) [kumux_buffer_pin kumux_output_stage $kumux_buffer_name \
+    set kumux_buffer_stage($kumux_buffer_name) [kumux_subcell_pin kumux_output_stage $kumux_buffer_name \
         $kumux_buffer_stage_x 0]
 }
 foreach kumux_buffer_name {in fb bias out vdda vss} {
-    set kumux_buffer_en($kumux_buffer_name) [kumux_buffer_pin kumux_error_amp $kumux_buffer_name \
+    set kumux_buffer_en($kumux_buffer_name) [kumux_subcell_pin kumux_error_amp $kumux_buffer_name \
         $kumux_buffer_xen $kumux_buffer_amp_y]
-    set kumux_buffer_ep($kumux_buffer_name) [kumux_buffer_pin kumux_error_amp $kumux_buffer_name \
+    set kumux_buffer_ep($kumux_buffer_name) [kumux_subcell_pin kumux_error_amp $kumux_buffer_name \
         $kumux_buffer_xep $kumux_buffer_amp_y]
 }
 
@@ -124,13 +111,4 @@ dict set kumux_buffer_pins en $kumux_buffer_stage(en)
 dict set kumux_buffer_pins vdda [list metal1 [expr {$kumux_buffer_width - 4.0}] $kumux_buffer_vdda_bottom \
     $kumux_buffer_width $kumux_buffer_vdda_top]
 dict set kumux_buffer_pins vss [list metal1 0 0 $kumux_buffer_width [lindex $kumux_buffer_stage(vss) 4]]
-dict for {kumux_buffer_name kumux_buffer_shape} $kumux_buffer_pins {
-    kumux_rect {*}$kumux_buffer_shape
-    label $kumux_buffer_name center [lindex $kumux_buffer_shape 0]
-}
-
-select clear
-box 0 0 0 0
-units {*}$kumux_buffer_units
-
-set ::kumux_pins(kumux_buffer) $kumux_buffer_pins
+kumux_finish kumux_buffer $kumux_buffer_pins $kumux_buffer_units

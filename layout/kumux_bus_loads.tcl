@@ -74,13 +74,4 @@ set kumux_bus_loads_pins [dict create \
     force_ref $kumux_bus_loads_ref \
     vbn $kumux_bus_loads_vbn \
     vss $kumux_bus_loads_vss]
-dict for {kumux_bus_loads_name kumux_bus_loads_shape} $kumux_bus_loads_pins {
-    kumux_rect {*}$kumux_bus_loads_shape
-    label $kumux_bus_loads_name center [lindex $kumux_bus_loads_shape 0]
-}
-
-select clear
-box 0 0 0 0
-units {*}$kumux_bus_loads_units
-
-set ::kumux_pins(kumux_bus_loads) $kumux_bus_loads_pins
+kumux_finish kumux_bus_loads $kumux_bus_loads_pins $kumux_bus_loads_units

@@ -610,12 +610,5 @@ dict for {kumux_channel_name kumux_channel_pin} $kumux_channel_pins {
         lappend kumux_channel_shape [format %.3f $kumux_channel_value]
     }
     dict set kumux_channel_pins $kumux_channel_name $kumux_channel_shape
-    kumux_rect {*}$kumux_channel_shape
-    label $kumux_channel_name center [lindex $kumux_channel_shape 0]
 }
-
-select clear
-box 0 0 0 0
-units {*}$kumux_channel_units
-
-set ::kumux_pins(kumux_channel) $kumux_channel_pins
+kumux_finish kumux_channel $kumux_channel_pins $kumux_channel_units

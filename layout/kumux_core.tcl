@@ -10,24 +10,6 @@ set kumux_core_units [units]
 units microns
 select clear
 
-# the instance's own origin goes on (x, y); flipped left to right, that origin is its
-# lower-right corner
-proc kumux_core_place {cell name x y {orientation {}}} {
-    box $x $y $x $y
-    getcell $cell {*}$orientation child 0 0
-    identify $name
-    select clear
-}
-
-# a pin of a placed subcell, moved into this cell, flipped left to right when mirror is set
-proc kumux_core_pin {cell pin x y {mirror {}}} {
-    lassign [dict get $::kumux_pins($cell) $pin] layer x1 y1 x2 y2
-    if {$mirror eq ""} {
-        return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-    }
-    return [list $layer [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
-}
-
 lassign [kumux_cell_size kumux_buffer] kumux_core_buffer_width kumux_core_buffer_height
 lassign [kumux_cell_size kumux_bias] kumux_core_bias_width kumux_core_bias_height
 
@@ -43,17 +25,17 @@ proc kumux_core_middle {rect} {
 set kumux_core_bias_y [expr {[kumux_core_middle [dict get $::kumux_pins(kumux_buffer) vbn]] - \
     [kumux_core_middle [dict get $::kumux_pins(kumux_bias) vbn]]}]
 
-kumux_core_place kumux_buffer XSIG 0 0
-kumux_core_place kumux_bias XBIAS $kumux_core_bias_x $kumux_core_bias_y
-kumux_core_place kumux_buffer XREF $kumux_core_width 0 h
+kumux_place kumux_buffer XSIG 0 0
+kumux_place kumux_bias XBIAS $kumux_core_bias_x $kumux_core_bias_y
+kumux_place kumux_buffer XREF $kumux_core_width 0 h
 
 foreach kumux_core_name {in fb out vdda_out vbn en vdda vss} {
-    set kumux_core_sig($kumux_core_name) [kumux_core_pin kumux_buffer $kumux_core_name 0 0]
-    set kumux_core_ref($kumux_core_name) [kumux_core_pin kumux_buffer $kumux_core_name \
+    set kumux_core_sig($kumux_core_name) [kumux_subcell_pin kumux_buffer $kumux_core_name 0 0]
+    set kumux_core_ref($kumux_core_name) [kumux_subcell_pin kumux_buffer $kumux_core_name \
         $kumux_core_width 0 mirror]
 }
 foreach kumux_core_name {iref vbn en vdda vss} {
-    set kumux_core_bias($kumux_core_name) [kumux_core_pin kumux_bias $kumux_core_name \
+    set kumux_core_bias($kumux_core_name) [kumux_subcell_pin kumux_bias $kumux_core_name \
         $kumux_core_bias_x $kumux_core_bias_y]
 }
 
@@ -123,13 +105,4 @@ set kumux_core_pins [dict create \
     vdda_out_sig $kumux_core_sig(vdda_out) \
     vdda_out_ref $kumux_core_ref(vdda_out) \
     vss [list metal1 0 [lindex $kumux_core_sig(vss) 2] $kumux_core_width [lindex $kumux_core_sig(vss) 4]]]
-dict for {kumux_core_name kumux_core_shape} $kumux_core_pins {
-    kumux_rect {*}$kumux_core_shape
-    label $kumux_core_name center [lindex $kumux_core_shape 0]
-}
-
-select clear
-box 0 0 0 0
-units {*}$kumux_core_units
-
-set ::kumux_pins(kumux_core) $kumux_core_pins
+kumux_finish kumux_core $kumux_core_pins $kumux_core_units

@@ -44,6 +44,37 @@ proc kumux_generated {name type x y args} {
     select clear
 }
 
+# the instance's own origin goes on (x, y); flipped left to right, that origin is its
+# lower-right corner
+proc kumux_place {cell name x y {orientation {}}} {
+    box $x $y $x $y
+    getcell $cell {*}$orientation child 0 0
+    identify $name
+    select clear
+}
+
+# a pin of a placed subcell, moved into the parent, flipped left to right when mirror is set
+proc kumux_subcell_pin {cell pin x y {mirror {}}} {
+    lassign [dict get $::kumux_pins($cell) $pin] layer x1 y1 x2 y2
+    if {$mirror eq ""} {
+        return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+    return [list $layer [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
+}
+
+# each pin drawn and labelled on its own shape, the caller's units put back and the pin
+# table kept for the cells above
+proc kumux_finish {cell pins units} {
+    dict for {name shape} $pins {
+        kumux_rect {*}$shape
+        label $name center [lindex $shape 0]
+    }
+    select clear
+    box 0 0 0 0
+    units {*}$units
+    set ::kumux_pins($cell) $pins
+}
+
 proc kumux_cell_size {cell} {
     set parent [cellname list self]
     load $cell

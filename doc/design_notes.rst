@@ -404,6 +404,22 @@ Hold feedthrough of the drawn switch
    -60.6 dB at tt, ss_cold and ff_hot, a margin of 0.6 dB where the table of
    commit 78f82e1 had 52 dB on the schematic.
 
+Planted follower fault that the drawn channel did not carry
+   In the CI run of commit a6deba9 the planted fault fault_circuit_model,
+   which put the follower's body on vss in the channel's schematic, went
+   uncaught: follower_gain read 0.982 to 0.983, because the rows simulate the
+   drawn array's extraction, which the patch did not touch. The slip could
+   not be planted in the layout alone, because the follower's sources were
+   tied by metal1 to both metal sides of its p-well ring, so ring and sources
+   were one shape. The ring now has metal on its south side only, where one
+   via ties it to the sleep tie's source strap, and the sources join on a
+   metal1 bar of their own over the ring's north side, reached from the same
+   strap by a metal2 line up the ring's east side. The patch replaces that
+   one via with a via stack onto the hold capacitor's bottom plate (vss) and
+   changes the schematic to match, and the fault rebuilds the layout before
+   its row runs. On a patched copy LVS of kumux_array matched and bench
+   follower read 0.862 at tt (``signoff sim``), against 0.982 on the product.
+
 INL margin on the drawn array
    The CI run of commit a6deba9 read the INL row at 0.32 to 0.41 % against
    0.5 %, where the table of commit 78f82e1 had 0.26 to 0.33 % on the

@@ -380,11 +380,18 @@ first read -55.7 dB at tt, because the drawn sample switch couples its input
 and hold strips, and it read -61.6, -62.6 and -60.6 dB at tt, ss_cold and
 ff_hot after the switch contacts were cut to one a strip (``signoff sim`` of
 the feedthrough bench here; the final CI run is in the README).
-DR18's last test no longer holds on the drawn array: in the CI run of commit
+DR18's last test first failed on the drawn array: in the CI run of commit
 a6deba9 follower_gain read 0.982 to 0.983 on the extraction, so
-fault_circuit_model, whose patch edits the channel's schematic, went
-uncaught. The same slip is not yet planted in the channel's layout, and the
-miss stands in signoff/pending.
+fault_circuit_model, whose patch then edited only the channel's schematic,
+went uncaught. The drawn follower's sources now have a bar of their own over
+the north side of the ring, and the p-well meets them at one via on the
+south side. The patch moves that one tie onto the hold capacitor's bottom
+plate (vss) in the layout script and puts the body on vss in the schematic,
+so the faulted cell still matches its layout (LVS of signoff/kumux_array.toml
+on a patched copy matched, with 0 Magic DRC errors), and the fault is
+rebuilt with ``make layout`` before its row runs. ``signoff sim`` of bench
+follower at tt read 0.862 on the patched copy against 0.982 on the product,
+below the 0.95 of follower_gain; the final CI run is in the README.
 
 Review of the routed sequencer
 ------------------------------

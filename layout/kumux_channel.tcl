@@ -300,7 +300,9 @@ kumux_channel_mos XMS nfet_01v8 15.86 [expr {$kumux_channel_low + 2.63}] 4 1 1 s
 
 # follower
 set kumux_channel_follower_y [expr {[lindex $kumux_channel_well 3] - 1.43 - 0.085 - 3.13}]
-kumux_channel_mos XMF nfet_01v8_lvt 10.0 $kumux_channel_follower_y 5 0.5 10 s tb
+# the ring has metal on its south side alone: it ties the p-well to the source there, and the
+# sources have a bar of their own over the north side, so well and sources meet at one via
+kumux_channel_mos XMF nfet_01v8_lvt 10.0 $kumux_channel_follower_y 5 0.5 10 s b
 kumux_kit_draw deep_nwell {*}$kumux_channel_well
 
 # select switches and their drivers, pmos below and nmos above, the drivers on the east so
@@ -453,11 +455,19 @@ kumux_via1 [kumux_channel_strip XMS 1] [expr {$kumux_channel_rail(vss_sample) - 
 kumux_channel_strap XMS 0 29.6
 kumux_channel_wire metal2 0.32 [kumux_channel_strip XMTN 1] 29.6 [kumux_channel_strip XMS 0] 29.6
 
-# follower source: tie and sink up to the south side of its ring, sources onto the north
-# side, drains up to the vdda rail on the well's own ring
+# follower source: tie and sink up to the south side of its ring, which is the p-well's tie,
+# and on up the east side of the ring to the source bar; sources onto the bar over the north
+# side of the ring, drains up to the vdda rail on the well's own ring
 kumux_channel_strap XMTN 1 [kumux_channel_get XMF ring_south]
 kumux_channel_strap XMTP 1 [kumux_channel_get XMF ring_south]
 kumux_via1 [kumux_channel_strip XMTN 1] [kumux_channel_get XMF ring_south]
+kumux_rect metal1 [expr {[kumux_channel_strip XMF 0] - 0.115}] [expr {[kumux_channel_get XMF ring_north] - 0.115}] \
+    [expr {[kumux_channel_get XMF ring_right] + 0.16}] [expr {[kumux_channel_get XMF ring_north] + 0.115}]
+kumux_channel_wire metal2 0.32 [kumux_channel_strip XMTN 1] [kumux_channel_get XMF ring_south] \
+    [kumux_channel_get XMF ring_right] [kumux_channel_get XMF ring_south]
+kumux_channel_wire metal2 0.32 [kumux_channel_get XMF ring_right] [kumux_channel_get XMF ring_south] \
+    [kumux_channel_get XMF ring_right] [kumux_channel_get XMF ring_north]
+kumux_via1 [kumux_channel_get XMF ring_right] [kumux_channel_get XMF ring_north]
 for {set kumux_channel_j 0} {$kumux_channel_j <= 10} {incr kumux_channel_j} {
     if {$kumux_channel_j % 2 == 0} {
         kumux_channel_tie XMF $kumux_channel_j n

@@ -38,7 +38,8 @@ vsref src_ref low 0
 + v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
 + v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
 + v(xdut.sel15)
-.tran 1n 4325n 0 1n uic
+* time steps of at most 2 ns; the flops' edges take far smaller ones
+.tran 1n 4325n 0 2n uic
 .control
 run
 write frame.raw

@@ -1,13 +1,10 @@
 kumux inl: sixteen evenly spaced levels read at 20 MHz in the first frame after a wake
-.include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
-* edge n at 25 ns + 50 ns n; the trigger captured at edge 4 wakes the circuit and the frame
-* read is that first frame, slots 0 to 15 from edge 17
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 34)
-vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 250n {vddd} 251n 0)
-vsleep sleep_src 0 0
+* the sequencer's timing of the inl bench that held it: the trigger captured at the clock edge
+* at 225 ns wakes the circuit, and the frame read is that first frame, slots 0 to 15 from 876 ns
+.param wake_at=226n
+.include benches/wake_frame_sources.spice
 
 * 0.9 to 1.3 V in fifteen equal steps
 vs0 src0 0 0.9
@@ -29,9 +26,8 @@ vs15 src15 0 1.3
 vsref src_ref 0 0.9
 
 .save v(out_sig) v(out_ref) v(valid)
-+ v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
-+ v(xdut.sel8) v(xdut.sel9) v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14)
-+ v(xdut.sel15)
++ v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11)
++ v(sel12) v(sel13) v(sel14) v(sel15)
 .tran 1n 1700n 0 1n uic
 .control
 run

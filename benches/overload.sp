@@ -1,13 +1,11 @@
 kumux overload: a dead strip at 0 V, a saturated shaper at vdd and an input that fell in sleep
-.include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 
-* edge n at 25 ns + 50 ns n; channel 0 falls 200 ns before the trigger, which is captured at
-* edge 8 and wakes the circuit, so slot 0 of the wake frame starts at edge 21 and slot 8 at edge 29
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 30)
-vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 400n 0 401n {vddd} 450n {vddd} 451n 0)
-vsleep sleep_src 0 {vddd}
+* the sequencer's timing of the overload bench that held it: channel 0 falls 200 ns before the
+* trigger, which is captured at the clock edge at 425 ns and wakes the circuit, so slot 0 of the
+* wake frame starts at 1076 ns and slot 8 at 1476 ns
+.param wake_at=426n
+.include benches/wake_frame_sources.spice
 
 * slot 0 holds the channel that fell in sleep and slot 1 one that stayed at 0.9 V;
 * slot 4 follows the dead strip and slot 2 the same step from a normal channel;
@@ -34,8 +32,7 @@ vs15 src15 low 0
 vsref src_ref low 0
 
 .save v(out_sig) v(out_ref) v(valid)
-+ v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7)
-+ v(xdut.sel8)
++ v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8)
 .tran 1n 1520n 0 1n uic
 .control
 run

@@ -30,7 +30,8 @@ vs15 src15 low 0
 vsref src_ref low 0
 
 .save v(wake) v(trig) i(vdda) i(vddd)
-.tran 1n 2300n 0 1n uic
+* time steps of at most 2 ns; the flops' edges take far smaller ones
+.tran 1n 2300n 0 2n uic
 .control
 run
 write powerdown.raw

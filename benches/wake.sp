@@ -41,14 +41,15 @@ vsref src_ref low 0
 + v(xdut.force_sig)={bus_high*vdd} v(xdut.force_ref)={bus_high*vdd}
 
 .save v(out_sig) v(out_ref) v(valid) v(trig) v(xdut.sel1)
-.tran 1n 1980n 0 1n uic
+* time steps of at most 2 ns; the flops' edges take far smaller ones
+.tran 1n 1980n 0 2n uic
 .control
 run
 write wake_low.raw
 * the awake read of the first run serves both, so the second stops after slot 0
 alterparam bus_high=1
 reset
-tran 1n 960n 0 1n uic
+tran 1n 960n 0 2n uic
 write wake_high.raw
 .endc
 .end

@@ -278,6 +278,43 @@ CI over its CPU budget
    run, while other simulations shared the machine, had ngspice runs killed
    for lack of memory: each whole-circuit run holds about 2 GB.
 
+CI over its CPU budget with the drawn array
+   The clean-clone CI run of commit a6deba9 used 331 CPU minutes: every
+   whole-circuit run had grown by about 40 % with the extracted array and
+   kit cells. ngspice's own account (``rusage all``) of the settle deck at
+   tt showed 19,704 equations, about 4 Newton iterations a time point and
+   80 % of the time in device evaluation, and a deck of the array and core
+   from sources runs about ten times cheaper a nanosecond than one that
+   holds the sequencer, whose flops set the time steps. Runs at tt, each by
+   hand on copies of the run folders that ``signoff sim`` wrote:
+
+   * trtol. The settle deck took 394 s at trtol 1, 329 s at 2, 268 s at 4
+     and 245 s at 7, but the reads moved: on the inl deck every slot's read
+     at trtol 3 and 4 drifted by up to 0.2 and 0.38 mV from that at 1, and
+     the INL row read 0.362 and 0.341 to 0.452 % against 0.412 %, while at
+     trtol 2 every read stayed within 0.015 mV (0.409 %). At trtol 7 the
+     settle deck's select overlap read 0.41 and 0.24 ns against 0.36 ns.
+     Four mismatch samples of the sequencer alone, its outputs loaded and a
+     wake frame checked slot by slot, ran clean at trtol 4 and at trtol 7
+     (the earlier losses were seen on the kit's SPICE cells, which carry no
+     wiring capacitance, and were not rerun), so here the limit is the
+     analogue reads, not the flops. The whole-circuit decks run
+     at trtol 2.
+   * Time step. A step of at most 2 ns in place of 1 ns moved every inl read
+     by under 0.03 mV at trtol 1 and cut the deck's time by 5 %; the decks
+     that hold the sequencer take it.
+   * Sources. The settle, inl and overload decks now drive the array and
+     the core from sources at the times at which the sequencer drives them
+     (its edges in the frame bench at tt), with no sequencer: settle from an
+     awake operating point, and inl and overload from a sleeping circuit
+     that powers up, wakes and reads its first frame, as before. At tt the
+     inl reads stayed within 0.027 mV of the deck that held the sequencer
+     (0.419 % against 0.412 %), overload_recovery read 0.181 against 0.186
+     mV, and settling 16.17 and 15.55 ns at 10 and 20 pF against 16.07 and
+     15.39 ns. Each run took about 100 s against 400 to 500 s. The select
+     overlap, which needs the sequencer's transistors, is now measured in
+     the frame bench over every handover.
+
 Offset samples that moved with the deck
    The offset bench was rewritten to drive smp, the selects and wake from
    sources, with no sequencer and no wake, reading one awake frame. With the

@@ -235,10 +235,15 @@ Review of the first circuit
      - major
      - Make-before-break is invisible in Icarus and the stock flow removes the
        delay gates.
-     - Bench settle prints overlap_ns, the time that sel1 and sel2 are both
+     - Bench settle printed overlap_ns, the time that sel1 and sel2 are both
        above half the logic supply at their handover, measured on the
        transistors: 0.13 ns (ff_hot) to 0.33 ns (ss_cold) in the CI run of
-       commit 78f82e1. The flow script
+       commit 78f82e1. Since the settle deck drives its selects from sources
+       (DR21), bench frame prints overlap_ns instead, the least over every
+       handover of its three frames (45 handovers on the sequencer's
+       transistors at each corner): 0.348 ns at tt in a ``signoff sim`` run
+       here, against 0.360 ns for sel1 and sel2 alone in the CI run of
+       commit a6deba9. The flow script
        (flow/run_flow.py) sets dont_touch on the 35 kept instances (16
        dlygate4sd1_1, 16 or2_1, buf_8, buf_4 and dlclkp_1) and fails unless
        the final netlist holds each of them, powered. On a copy without
@@ -352,7 +357,14 @@ built yet, and stand in signoff/pending.
      - The offset deck drives smp, the selects and wake from sources, with
        the same sixteen channels, the same ten mismatch samples at tt and the
        same row, and no sequencer or wake. No other row, corner or sample was
-       dropped.
+       dropped. With the drawn array and the kit cells extracted the run of
+       commit a6deba9 took 331 CPU minutes, and three more cuts keep every
+       row: the settle, inl and overload decks drive the array and the core
+       from sources at the sequencer's own times (inl and overload still read
+       the first frame after a wake, from a powered-up sleeping circuit), the
+       select overlap moved to the frame bench, and the benches that hold the
+       sequencer run at trtol 2 with time steps of at most 2 ns (design notes,
+       CI over its CPU budget).
      - The clean-clone CI run of commit 04f2b8d: 18 min 59 s on 8 cores and
        117 CPU minutes, against 140 for commit 1bf3008 on this machine. The
        ten offset samples took 4.3 CPU minutes (about 23 s each, against

@@ -1,5 +1,5 @@
 """Frame bench: read error against a settled re-read, the wake frame against the awake one,
-active power and gain."""
+active power, gain, and the make-before-break overlap of the sequencer's selects."""
 
 import numpy as np
 
@@ -7,6 +7,8 @@ from measure import readout, waveform
 
 STEP = 0.4
 SETTLED_DELAY = 65e-9
+# a select's fall belongs to the next select's rise when it lies within this of it
+HANDOVER_WINDOW = 20e-9
 
 
 def figures(plot):
@@ -24,7 +26,26 @@ def figures(plot):
 
     gain = (settled[high].mean() - settled[~high].mean()) / STEP
     return {"read_error_mv": error * 1e3, "active_mw": power * 1e3, "gain": gain,
-            "wake_frame_error_mv": float(np.max(np.abs(first - fast))) * 1e3}
+            "wake_frame_error_mv": float(np.max(np.abs(first - fast))) * 1e3,
+            "overlap_ns": overlap(plot) * 1e9}
+
+
+def overlap(plot):
+    """Least time that two consecutive selects are both on at a handover, over every handover
+    of every frame; negative for a gap."""
+    least = None
+    for k in range(readout.SLOTS - 1):
+        rises = readout.logic_edges(plot, f"v(xdut.sel{k + 1})")
+        falls = readout.logic_edges(plot, f"v(xdut.sel{k})", "fall")
+        if rises.size == 0:
+            raise waveform.MeasureError(f"sel{k + 1} never rose")
+        for rise in rises:
+            near = falls[np.abs(falls - rise) < HANDOVER_WINDOW]
+            if near.size != 1:
+                raise waveform.MeasureError(f"sel{k} has {near.size} falls at the rise of sel{k + 1} "
+                                            f"at {rise * 1e9:.1f} ns")
+            least = near[0] - rise if least is None else min(least, near[0] - rise)
+    return least
 
 
 if __name__ == "__main__":

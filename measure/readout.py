@@ -36,6 +36,15 @@ def logic_edges(plot, vector, edge="rise"):
     return edges[edges > RESET_RELEASE]
 
 
+def select(plot, k):
+    """The vector of select k: inside the whole circuit, or driven by a deck without the
+    sequencer."""
+    for name in (f"v(xdut.sel{k})", f"v(sel{k})"):
+        if name in plot.data:
+            return name
+    raise waveform.MeasureError(f"the run saved no vector of sel{k}")
+
+
 def slot_starts(plot, frame, count=SLOTS):
     """Start of the first count slots of the given frame (0 is the first frame in the record).
 
@@ -51,7 +60,7 @@ def slot_starts(plot, frame, count=SLOTS):
     stop = falls[0] if falls.size else np.inf
     starts = [start]
     for k in range(1, count):
-        edges = logic_edges(plot, f"v(xdut.sel{k})")
+        edges = logic_edges(plot, select(plot, k))
         inside = edges[(edges > start) & (edges < stop)]
         if inside.size == 0:
             raise waveform.MeasureError(f"sel{k} never rose in frame {frame}")

@@ -134,21 +134,39 @@ def test_sample_outside_record_fails():
         waveform.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
 
 
-def select_pair(fall_sel1, rise_sel2):
-    t = np.linspace(0, 40e-9, 4001)
+def select_frame(handover, odd_one):
+    """Sixteen selects of one frame, each falling 0.35 ns after the next rises, except the
+    fall of sel[odd_one], which comes handover after the rise of the select after it."""
+    t = np.linspace(0, 900e-9, 180001)
     edge = 0.1e-9
-    sel1 = 1.8 * np.clip((t - 5e-9) / edge, 0, 1) * np.clip((fall_sel1 - t) / edge + 0.5, 0, 1)
-    sel2 = 1.8 * np.clip((t - rise_sel2) / edge + 0.5, 0, 1)
-    return {"time": t, "v(xdut.sel1)": sel1, "v(xdut.sel2)": sel2}
+    plot = {"time": t}
+    for k in range(16):
+        rise = 50e-9 * (k + 1)
+        fall = rise + 50e-9 + (handover if k == odd_one else 0.35e-9)
+        if k == 15:
+            fall = 880e-9
+        plot[f"v(xdut.sel{k})"] = (1.8 * np.clip((t - rise) / edge + 0.5, 0, 1)
+                                   * np.clip((fall - t) / edge + 0.5, 0, 1))
+    return plot
 
 
-@pytest.mark.parametrize("fall, rise, expected", [(20.3e-9, 20.0e-9, 0.3e-9),
-                                                  (20.0e-9, 20.4e-9, -0.4e-9)])
-def test_select_overlap_and_gap(monkeypatch, fall, rise, expected):
-    from measure import readout, settle
+@pytest.mark.parametrize("handover, expected", [(0.3e-9, 0.3e-9), (-0.4e-9, -0.4e-9),
+                                                (1.0e-9, 0.35e-9)])
+def test_select_overlap_is_the_least_over_every_handover(monkeypatch, handover, expected):
+    from measure import frame, readout
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     monkeypatch.setattr(readout, "RESET_RELEASE", 0.0)
-    assert settle.overlap(select_pair(fall, rise), 1e-9) == pytest.approx(expected, abs=2e-12)
+    assert frame.overlap(select_frame(handover, 6)) == pytest.approx(expected, abs=2e-12)
+
+
+def test_select_overlap_fails_without_a_fall_at_the_handover(monkeypatch):
+    from measure import frame, readout, waveform
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    monkeypatch.setattr(readout, "RESET_RELEASE", 0.0)
+    plot = select_frame(0.35e-9, 6)
+    plot["v(xdut.sel6)"] = np.where(plot["time"] > 350e-9, 1.8, plot["v(xdut.sel6)"])
+    with pytest.raises(waveform.MeasureError):
+        frame.overlap(plot)
 
 
 SLOT = 50e-9

@@ -10,13 +10,22 @@ FINAL_MARGIN = 5e-9
 def figures(plot):
     t = plot["time"]
     diff = readout.differential(plot)
+    # a record that marks its frame with valid (the model bench's steps) is read from there on
+    start_of_frame = 0.0
+    if "v(valid)" in plot.data:
+        valid = readout.logic_edges(plot, "v(valid)")
+        if valid.size == 0:
+            raise waveform.MeasureError("the frame never started")
+        start_of_frame = valid[0]
     times = []
     for slot in (1, 2):
-        edges = readout.logic_edges(plot, f"v(sel{slot})")
+        vector = readout.select(plot, slot)
+        edges = readout.logic_edges(plot, vector)
+        edges = edges[edges > start_of_frame]
         if edges.size == 0:
             raise waveform.MeasureError(f"sel{slot} never rose")
         start = edges[0]
-        ends = readout.logic_edges(plot, f"v(sel{slot})", "fall")
+        ends = readout.logic_edges(plot, vector, "fall")
         ends = ends[ends > start]
         stop = (ends[0] if ends.size else t[-1]) - FINAL_MARGIN
         final = waveform.sample(t, diff, stop)[0]

@@ -51,7 +51,7 @@ def settling(spec, out, run):
             folder = run_folder(spec / "settle" / f"{corner}_cload_{cload}")
             use_corner(corner)
             plot = raw.read(folder / "settle.raw")
-            edge = readout.logic_edges(plot, "v(xdut.sel2)")[0]
+            edge = readout.logic_edges(plot, readout.select(plot, 2))[0]
             t = plot["time"] - edge
             diff = readout.differential(plot)
             final = waveform.sample(plot["time"], diff, edge + 195e-9)[0]

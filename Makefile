@@ -3,8 +3,10 @@ PYTHON ?= python3
 # the recorded runs pipe through tee, and a failed run must still fail the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-# at most eight simulations at once, about 2 GB each
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
+# at most four simulations at once: a whole-circuit run holds about 2.4 GB, and with eight
+# at once on 8 cores the frame and wake runs took about 30 % more CPU time each than with
+# five (design notes, CI over its CPU budget with the drawn array)
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/kumux.sim.frame/spec/frame/tt
 

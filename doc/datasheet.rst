@@ -142,23 +142,28 @@ at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
 .. image:: datasheet_timing.png
 
 The timing diagram is the awake frame of the frame bench at tt in the CI run
-of commit a6deba9 (the second frame of that run), drawn by
+of commit 2300cf5 (the second frame of that run), drawn by
 scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
 shows its shape only and is not to scale.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit a6deba9, in which
-every row passed, kumux_array.toml and kumux_core.toml ended SIGNOFF PASS and
-kumux.toml SIGNOFF FAIL on the planted fault fault_circuit_model, which the
-drawn channel does not carry yet. Corners are tt (1.8 V, 27 C), ss_cold
+Every figure below comes from the clean-clone CI run of commit 2300cf5, in which
+every row passed and kumux.toml, kumux_array.toml and kumux_core.toml ended
+SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
 resistors and capacitors low). "Extracted" means simulated from the Magic
 extraction of the drawn kumux_array and kumux_core, capacitance only, and for
 the kit cells of the routed sequencer from the kit's own layout, extracted the
-same way. Active power is stated at tt and power-down current at ff_hot,
-where leakage is highest, and the offset at tt over ten mismatch samples.
+same way. "Controls from sources" means that the deck holds the extracted array
+and core without the sequencer, and drives smp, the selects and wake from
+sources at the times at which the sequencer drives them (its edges in the
+frame bench at tt); the inl and overload decks still read the first frame
+after a wake of a circuit that powers up asleep. The select overlap is the
+least over every handover of the frame bench's three frames. Active power is
+stated at tt and power-down current at ff_hot, where leakage is highest, and
+the offset at tt over ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -173,23 +178,23 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - Source
    * - Settling within 2 mV, 0.4 V step, 10 pF
      - at most 35
-     - 16.07
-     - 17.74
-     - 14.97
+     - 16.23
+     - 17.95
+     - 15.17
      - ns
-     - extracted array, core and kit cells
+     - extracted array and core, controls from sources
    * - Settling within 2 mV, 0.4 V step, 20 pF
      - at most 25 (stretch)
-     - 15.39
-     - 17.17
-     - 14.2
+     - 15.53
+     - 17.35
+     - 14.39
      - ns
-     - extracted array, core and kit cells
+     - extracted array and core, controls from sources
    * - Frame read error at 20 MHz against a settled read
      - at most 2
-     - 0.1191
-     - 0.03511
-     - 0.02332
+     - 0.07222
+     - 0.07936
+     - 0.09924
      - mV
      - extracted array, core and kit cells
    * - Buffer phase margin, 20 pF
@@ -208,25 +213,25 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - extracted core
    * - Wake-up to a first sample within 2 mV
      - at most 1000
-     - 211
-     - 230.6
-     - 193.1
+     - 210.9
+     - 230.7
+     - 193.2
      - ns
      - extracted array, core and kit cells
    * - First frame after a wake against an awake frame
      - at most 2
-     - 0.9826
-     - 0.8869
-     - 1.242
+     - 0.9956
+     - 0.9068
+     - 1.132
      - mV
      - extracted array, core and kit cells
    * - Integral nonlinearity, evenly spaced frame
      - at most 0.5
-     - 0.4114
-     - 0.3204
-     - 0.3576
+     - 0.4187
+     - 0.3209
+     - 0.3577
      - % of span
-     - extracted array, core and kit cells
+     - extracted array and core, controls from sources
    * - Hold feedthrough, 100 kHz to 100 MHz
      - at most -60 (stretch)
      - -61.61
@@ -236,16 +241,16 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - extracted array and core
    * - Overload recovery of the next slot
      - at most 2
-     - 0.1841
-     - 0.193
-     - 0.1895
+     - 0.1807
+     - 0.1937
+     - 0.1795
      - mV
-     - extracted array, core and kit cells
+     - extracted array and core, controls from sources
    * - Select overlap at the handover
      - at least 0.05
-     - 0.3597
-     - 0.536
-     - 0.2093
+     - 0.3476
+     - 0.5497
+     - 0.2084
      - ns
      - extracted array, core and kit cells
    * - Follower slope at 1.1 V, the model's term
@@ -257,14 +262,14 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - extracted array, model fit
    * - Model settling against the transistors
      - at most 3
-     - 0.6151
-     - 0.7401
-     - 0.6845
+     - 0.637
+     - 0.7317
+     - 0.6485
      - ns
      - model and extracted array and core
    * - Channel offset sigma, 10 mismatch samples
      - at most 4
-     - 0.695 to 1.18
+     - 0.697 to 1.18
      -
      -
      - mV
@@ -280,7 +285,7 @@ where leakage is highest, and the offset at tt over ten mismatch samples.
      - at most 10
      -
      -
-     - 2.958
+     - 3.193
      - uA
      - extracted array, core and kit cells
 
@@ -296,7 +301,7 @@ Typical curves
 --------------
 
 The curves are drawn by scripts/datasheet_plots.py from the run folders of the
-CI run of commit a6deba9: settling from the settle bench (the rising step of
+CI run of commit 2300cf5: settling from the settle bench (the rising step of
 slot 2 at 10 and 20 pF), the INL residual from the inl bench, wake-up from both
 runs of the wake bench (buses starting at vss and at vdd), and the loop gain
 of the extracted signal buffer from the stability bench of kumux_core alone.
@@ -338,10 +343,10 @@ core alone, and a start-up), so no fitted numbers are stored.
 The model bench runs that fit and compares the model's settling time with
 that of the transistors on the same step (two channels, the reference, the
 bus loads and the extracted core, driven by sources with 1 ns edges). The
-difference is 0.62 ns at tt, 0.74 ns at ss_cold and 0.68 ns at ff_hot
-(CI run of commit a6deba9), against a limit of 3 ns. The model's INL on the
+difference is 0.64 ns at tt, 0.73 ns at ss_cold and 0.65 ns at ff_hot
+(CI run of commit 2300cf5), against a limit of 3 ns. The model's INL on the
 evenly spaced frame was 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %
-in the CI run of commit 04f2b8d (0.32 to 0.41 % on the drawn array now),
+in the CI run of commit 04f2b8d (0.32 to 0.42 % on the drawn array now),
 because its pedestal is a straight line. The model's long records (model
 figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)
 give a static INL of 0.134, 0.158 and 0.128 % at tt, ss_cold and ff_hot, and

@@ -310,10 +310,31 @@ CI over its CPU budget with the drawn array
      that powers up, wakes and reads its first frame, as before. At tt the
      inl reads stayed within 0.027 mV of the deck that held the sequencer
      (0.419 % against 0.412 %), overload_recovery read 0.181 against 0.186
-     mV, and settling 16.17 and 15.55 ns at 10 and 20 pF against 16.07 and
-     15.39 ns. Each run took about 100 s against 400 to 500 s. The select
-     overlap, which needs the sequencer's transistors, is now measured in
-     the frame bench over every handover.
+     mV, and in the CI run of commit 2300cf5 settling read 16.23 and 15.53 ns
+     at 10 and 20 pF against 16.07 and 15.39 ns in that of commit a6deba9.
+     Each run took about 100 s against 400 to 500 s. The select overlap,
+     which needs the sequencer's transistors, is now measured in the frame
+     bench over every handover.
+
+   The clean-clone CI run of commit 7d93921, with these cuts, took 36 min
+   28 s and 181.9 CPU minutes, of which frame took 72.1 and wake 48.5, and it
+   ended SIGNOFF FAIL on the model bench (next entry). Its frame and wake
+   runs all started together with eight runs at once on 8 cores, and each
+   took about 30 % more CPU time than the same run at tt with five at once
+   here (frame 1415 s against 1093 s, wake 950 s against 754 s), so
+   ``make test`` now runs at most four simulations at once. The clean-clone
+   CI run of commit 2300cf5 then took 46 min 36 s and 165.0 CPU minutes
+   (frame 64.5, wake 41.6), under the 180 allowed but above the 150 aimed
+   at, and ended SIGNOFF PASS on all three configurations.
+
+Model bench broken by the settle measure
+   In that run the model bench failed at every corner with "no vector
+   v(sel2)". It hands its transistor and model steps to the settle measure
+   under the names v(xdut.sel1) and v(xdut.sel2), with valid marking the
+   frame, and the measure rewritten for the deck from sources read v(sel1)
+   and v(sel2) only. The measure now takes either name, and starts from
+   valid's rise where a record has one; ``signoff sim`` of the model bench
+   at tt then read model_agreement 0.637 ns.
 
 Offset samples that moved with the deck
    The offset bench was rewritten to drive smp, the selects and wake from
@@ -470,4 +491,8 @@ INL margin on the drawn array
    reference pairs did not either. The rise comes with the extracted channel
    itself. Its hold node carries 124 fF of wiring, most of it to vss, and
    6.3 fF to the follower's source. Which of these makes the first frame
-   after a wake depend on the level was not found in these runs.
+   after a wake depend on the level was not found in these runs. The runs
+   of the entry "CI over its CPU budget with the drawn array" rule out the
+   simulator's tolerance: at tt the figure
+   read 0.409 to 0.415 % at trtol 1 and 2 with steps of 1 and 2 ns, and
+   0.419 % with the controls from sources (CI run of commit 2300cf5).

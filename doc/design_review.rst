@@ -364,18 +364,23 @@ built yet, and stand in signoff/pending.
        the first frame after a wake, from a powered-up sleeping circuit), the
        select overlap moved to the frame bench, and the benches that hold the
        sequencer run at trtol 2 with time steps of at most 2 ns (design notes,
-       CI over its CPU budget).
+       CI over its CPU budget with the drawn array), and CI runs at most four
+       simulations at once (DR22).
      - The clean-clone CI run of commit 04f2b8d: 18 min 59 s on 8 cores and
        117 CPU minutes, against 140 for commit 1bf3008 on this machine. The
        ten offset samples took 4.3 CPU minutes (about 23 s each, against
        about 297 s each for the old deck), and sigma_mv read 0.56 to 1.23 mV.
-       The README gives each bench's share.
+       With the drawn array: the clean-clone CI run of commit 2300cf5, 46 min
+       36 s on 8 cores and 165.0 CPU minutes, every row met and SIGNOFF PASS
+       on all three configurations. The README gives each bench's share.
    * - DR22
      - minor
      - Eleven whole-circuit runs at once at 2 GB each took 22 of the 24 GB,
        and at 2.5 GB a run eleven would not fit.
      - CI runs at most eight simulations at once (``signoff run -j`` is at
-       most 8) and no run may exceed 2.5 GB.
+       most 8) and no run may exceed 2.5 GB. Since commit 2300cf5 it runs at
+       most four, because with eight at once the frame and wake runs took
+       about 30 % more CPU time each.
      - The clean-clone CI run of commit 04f2b8d: the largest process peaked
        at 2.07 GB resident (a whole-circuit ngspice run), and an offset sample
        at 0.91 GB, stated in the README.
@@ -403,7 +408,9 @@ so the faulted cell still matches its layout (LVS of signoff/kumux_array.toml
 on a patched copy matched, with 0 Magic DRC errors), and the fault is
 rebuilt with ``make layout`` before its row runs. ``signoff sim`` of bench
 follower at tt read 0.862 on the patched copy against 0.982 on the product,
-below the 0.95 of follower_gain; the final CI run is in the README.
+below the 0.95 of follower_gain. In the clean-clone CI run of commit
+2300cf5 the faults check caught it at every corner, follower_gain reading
+0.861 to 0.862.
 
 Review of the routed sequencer
 ------------------------------

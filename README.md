@@ -27,40 +27,40 @@ kumux_array holds the channels in one row at one pitch: a dummy channel, signal 
 
 ## Results
 
-The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit a6deba9 (empty HOME, shared/ beside it, 8 cores). Every simulated cell is extracted: kumux_array and kumux_core from their Magic extractions (capacitance only) and the routed sequencer's 48 kit cells from the kit's own layout, extracted the same way, so every row reads "met". The run's netlists show it: the kumux_array subcircuit that the decks include carries its 1887 coupling capacitors, and each kit cell's subcircuit its own. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last seven rows are the project's own. Every row passed, but kumux.toml ended SIGNOFF FAIL on its planted faults: fault_circuit_model plants the follower's body on vss in the channel's schematic, which the rows no longer simulate, so follower_gain stayed met; the same slip is not yet planted in the drawn channel, and the miss stands in signoff/pending. fault_logic was caught by logic_bench with 2909 failed checks. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS (DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF, Iq 1.36 to 1.71 mA, fault_layout caught by LVS and fault_circuit by core_phase_margin), and `signoff run signoff/kumux_array.toml` ended SIGNOFF PASS: DRC and LVS clean, array_offset_sigma 0.82 to 1.44 mV over the ten samples against 4 mV, wiring 6900 fF in all (kumux_array.wiring_fF), and fault_array_layout caught by LVS. The extracted buses carry 238 fF (force_sig), 261 fF (sense_sig), 130 fF (force_ref) and 62 fF (sense_ref) of wiring, against the 80 fF a bus once estimated.
+The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit 2300cf5 (empty HOME, shared/ beside it, 8 cores). Every simulated cell is extracted: kumux_array and kumux_core from their Magic extractions (capacitance only) and the routed sequencer's 48 kit cells from the kit's own layout, extracted the same way, so every row reads "met". The run's netlists show it: the kumux_array subcircuit that the decks include carries its 1887 coupling capacitors, kumux_core its 319 and each kit cell's subcircuit its own (96 in dfrtp_1). The frame, wake and powerdown benches hold the whole circuit with the sequencer. The settle, inl and overload benches hold the extracted array and core without it, and drive smp, the selects and wake from sources at the times at which the sequencer drives them (its edges in the frame bench at tt); inl and overload still read the first frame after a wake of a circuit that powers up asleep. The select overlap, which needs the sequencer's transistors, is the least over every handover of the frame bench. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus, and the flow bench routes the sequencer with the kit's stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The last seven rows are the project's own. kumux.toml ended SIGNOFF PASS: fault_circuit_model, the follower's body planted on vss in the drawn channel and its schematic, was caught by follower_gain at 0.861 to 0.862, and fault_logic by logic_bench with 2909 failed checks. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS (DRC and LVS clean, phase margin of the extracted signal buffer 73.55 to 75.33 degrees at 20 pF, Iq 1.36 to 1.71 mA, fault_layout caught by LVS and fault_circuit by core_phase_margin), and `signoff run signoff/kumux_array.toml` ended SIGNOFF PASS: DRC and LVS clean, array_offset_sigma 0.82 to 1.44 mV over the ten samples against 4 mV, wiring 6916 fF in all (kumux_array.wiring_fF), and fault_array_layout caught by LVS. The extracted buses carry 238 fF (force_sig), 261 fF (sense_sig), 130 fF (force_ref) and 62 fF (sense_ref) of wiring, as extracted at commit a6deba9, against the 80 fF a bus once estimated.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.11911 | mV | tt | 0.11911 | 0.11911 | met |
-| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.11911 | mV | tt | 0.023322 | 0.11911 | met |
-| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 17.74 | ns | ss_cold cload=10p | 14.972 | 17.74 | met |
+| Whole circuit reads an alternating frame at 20 MHz, typical corner | at most 2 | 0.072222 | mV | tt | 0.072222 | 0.072222 | met |
+| Whole circuit reads an alternating frame at 20 MHz | at most 2 | 0.099239 | mV | ff_hot | 0.072222 | 0.099239 | met |
+| Differential output within 2 mV of final after select, 0.4 V step, 10 pF | at most 35 | 17.953 | ns | ss_cold cload=10p | 15.172 | 17.953 | met |
 | Buffer phase margin, 20 pF | at least 55 | 73.546 | deg | ff_hot cload=20p | 73.546 | 75.327 | met |
-| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 230.6 | ns | ss_cold | 193.07 | 230.6 | met |
-| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.41138 | % | tt | 0.32041 | 0.41138 | met |
-| Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.179 | mV | tt sample 2 | 0.69527 | 1.179 | met |
-| Active power during readout | at most 12 | 9.0656 | mW | tt | 9.0656 | 9.0656 | met |
-| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 2.9582 | uA | ff_hot | 2.9582 | 2.9582 | met |
-| Model settling time within 2 mV against the transistors | at most 3 | 0.74007 | ns | ss_cold | 0.61513 | 0.74007 | met |
-| Settling within 2 mV, 20 pF | at most 25 | 17.167 | ns | ss_cold cload=20p | 14.2 | 17.167 | met (stretch) |
-| Hold-mode feedthrough | at most -60 | -60.602 | dB | ff_hot | -62.564 | -60.602 | met (stretch) |
+| Wake-up from power-down to a first sample settled within 2 mV | at most 1000 | 230.75 | ns | ss_cold | 193.17 | 230.75 | met |
+| Integral nonlinearity, evenly spaced frame, percent of span | at most 0.5 | 0.41869 | % | tt | 0.32093 | 0.41869 | met |
+| Channel-to-channel differential offset sigma, untrimmed, held by every mismatch sample | at most 4 | 1.1799 | mV | tt sample 2 | 0.69658 | 1.1799 | met |
+| Active power during readout | at most 12 | 9.0658 | mW | tt | 9.0658 | 9.0658 | met |
+| Power-down current from the 1.8 V supply, bench reference gated off | at most 10 | 3.1926 | uA | ff_hot | 3.1926 | 3.1926 | met |
+| Model settling time within 2 mV against the transistors | at most 3 | 0.73174 | ns | ss_cold | 0.63703 | 0.73174 | met |
+| Settling within 2 mV, 20 pF | at most 25 | 17.35 | ns | ss_cold cload=20p | 14.39 | 17.35 | met (stretch) |
+| Hold-mode feedthrough | at most -60 | -60.601 | dB | ff_hot | -62.564 | -60.601 | met (stretch) |
 | Self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs with an unknown value after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.9702 | ns | tt | 2.9702 | 2.9702 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1495 | ns | tt | 0.1495 | 0.1495 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.0063617 | mV | ss_cold | 0.0011167 | 0.0063617 | met |
-| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.19299 | mV | ss_cold | 0.18415 | 0.19299 | met |
+| First read after wake of a channel whose input fell 0.4 V in sleep, against one that stayed at 0.9 V | at most 2 | 0.0016336 | mV | tt | 0.00037158 | 0.0016336 | met |
+| Read 35 ns into the slot after a channel at 0 V or at vdd, against the same step after a normal channel | at most 2 | 0.19365 | mV | ss_cold | 0.17952 | 0.19365 | met |
 | Signal buffer output stage current at rest, from its supply pin, within 35 % of 1.5 mA | at least 0.975, at most 2.025 | 1.7068 | mA | ff_hot | 1.3632 | 1.7068 | met |
-| Every slot of the first frame after a wake against the awake frame of the same inputs | at most 2 | 1.2421 | mV | ff_hot | 0.88692 | 1.2421 | met |
-| Consecutive selects both on at their handover (make before break), on transistors | at least 0.05 | 0.2093 | ns | ff_hot cload=10p | 0.2093 | 0.53603 | met |
+| Every slot of the first frame after a wake against the awake frame of the same inputs | at most 2 | 1.1324 | mV | ff_hot | 0.90682 | 1.1324 | met |
+| Consecutive selects both on at their handover (make before break), on transistors, least over every handover of the frame bench | at least 0.05 | 0.20844 | ns | ff_hot | 0.20844 | 0.54973 | met |
 | Cells the flow put on the free-running clock ahead of its flops, latch and clock gate | at most 1 | 0 |  | tt | 0 | 0 | met |
 | Slope at 1.1 V of the model's follower curve, fitted to a channel driving its bus load | at least 0.95 | 0.9819 |  | ss_cold | 0.9819 | 0.98251 | met |
 
-Every row of the specification is met on extracted transistors. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the planted fault fault_circuit_model, which the drawn channel does not carry yet, the 40 MHz readout mode, the match of the routed sequencer's GDS against its typed netlist, which comes with the macro, and the CI run's CPU time, which was over its budget on this machine (below). The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz. On the drawn array it reads -60.6 dB at ff_hot against the stretch limit of -60 dB, because the drawn sample switch couples 1.9 fF from its input to the hold node (design notes). The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
+Every row of the specification is met on extracted transistors. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the 40 MHz readout mode and the match of the routed sequencer's GDS against its typed netlist, which comes with the macro. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz. On the drawn array it reads -60.6 dB at ff_hot against the stretch limit of -60 dB, because the drawn sample switch couples 1.9 fF from its input to the hold node (design notes). The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The benches that hold the sequencer run at trtol 2 with time steps of at most 2 ns: at trtol 3 and 4 the reads of a frame drifted by up to 0.4 mV, where at 2 they stayed within 0.015 mV of trtol 1 (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
-The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot. It was drawn by `python3 -m measure.show_frame` (the plot step of `make frame`) from the frame bench's tt run in the CI run of commit a6deba9.
+The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 10 pF at tt, with the ADC sampling points 35 ns into each slot. It was drawn by `python3 -m measure.show_frame` (the plot step of `make frame`) from the frame bench's tt run in the CI run of commit 2300cf5.
 
 ## Ports
 
@@ -88,7 +88,7 @@ Reset leaves the circuit asleep. Only a trigger ends the asleep state. The edge 
 
 ## Layout
 
-kumux_array is drawn by layout/kumux_array.tcl, which places 19 channels of layout/kumux_channel.tcl at a pitch of 20 um and the two bus loads of layout/kumux_bus_loads.tcl at the east end: 448 um by 91.8 um (41,126 um2 as signoff reports it). Each channel is 20 um by 71.3 um. Its four 15.8 um MIM units stand in one column over its own devices, top plate on the hold node. The follower's ten fingers of 5/0.5 um lie in their own p-well, tied to the follower's source, over a deep n-well with an n-well ring on vdda. The sample switch and its half-size dummies sit beside the hold node in two columns of one phase each, and the force and sense select switches sit at the bus edge. The force and sense buses run on metal3 above the row (force_sig, force_ref, then the two sense buses, each between vss lines), and smp and wake run below it, so no control line crosses a sense bus. The two bus loads are interdigitated in one row of 42 fingers with a dummy at each end. signoff/kumux_array.toml judges the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the offset row at the sense buses and the planted fault fault_array_layout). The picture was drawn by `make layout-png` (scripts/layout_png.py) from the GDS built at commit a6deba9.
+kumux_array is drawn by layout/kumux_array.tcl, which places 19 channels of layout/kumux_channel.tcl at a pitch of 20 um and the two bus loads of layout/kumux_bus_loads.tcl at the east end: 448 um by 91.8 um (41,126 um2 as signoff reports it). Each channel is 20 um by 71.3 um. Its four 15.8 um MIM units stand in one column over its own devices, top plate on the hold node. The follower's ten fingers of 5/0.5 um lie in their own p-well over a deep n-well with an n-well ring on vdda; the sources join on a metal1 bar of their own, and the p-well's ring meets them at one via. The sample switch and its half-size dummies sit beside the hold node in two columns of one phase each, and the force and sense select switches sit at the bus edge. The force and sense buses run on metal3 above the row (force_sig, force_ref, then the two sense buses, each between vss lines), and smp and wake run below it, so no control line crosses a sense bus. The two bus loads are interdigitated in one row of 42 fingers with a dummy at each end. signoff/kumux_array.toml judges the drawn array alone (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the offset row at the sense buses and the planted fault fault_array_layout). The picture was drawn by `make layout-png` (scripts/layout_png.py) from the GDS built at commit 2300cf5.
 
 ![Drawn channel array](doc/kumux_array_layout.png)
 
@@ -153,26 +153,27 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | signoff/kumux_array.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the offset row of kumux_array alone (ten mismatch samples at tt, read at the sense buses with smp and the selects from sources), and the planted fault fault_array_layout |
 | signoff/kumux.toml | models | every whole-circuit row, with kumux_array and kumux_core from their extractions and the sequencer's routed netlist of kit cells, each extracted from the kit's own layout (capacitance only), the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
-The clean-clone run of `.ci/run` on commit a6deba9 (empty HOME, shared/ beside it, 8 cores, with one ngspice run of the frame bench of its own for its first 9 minutes and a few seconds of Magic and KLayout besides) took 52 min 23 s and used 331.1 CPU minutes (328.0 user, 3.1 system), as `/usr/bin/time -v` reported for the whole run. kumux_array.toml and kumux_core.toml ended SIGNOFF PASS and kumux.toml SIGNOFF FAIL on the fault above. That is far over the 180 CPU minutes that CI must stay within, and it stands in signoff/pending. Two things add up. The machine ran at about half the speed of the day of the run of commit 04f2b8d (117 CPU minutes): the run of commit 4c051da, with the array on its schematic, took 226.6 CPU minutes here with every bench at 1.6 to 2.2 times its earlier CPU time, the unchanged ones too (the model bench 3.3 against 1.5 minutes, the flow 2.4 against 1.2). The extracted array and kit cells then added about 40 % to every whole-circuit bench (frame 95.2 against 67.4 minutes). The largest process, a whole-circuit ngspice run, peaked at 2.41 GB resident (2,529,212 KiB), under the 2.5 GB allowed a run, and `make test` runs at most eight simulations at once (`JOBS` is the core count, at most 8). The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 328.1 of the 331.1 minutes (a process's last half second and processes shorter than that are missed).
+The clean-clone run of `.ci/run` on commit 2300cf5 (empty HOME, shared/ beside it, 8 cores, nothing else running) took 46 min 36 s and used 165.0 CPU minutes (162.9 user, 2.1 system), as `/usr/bin/time -v` reported for the whole run, and ended SIGNOFF PASS on all three configurations. That is under the 180 CPU minutes that CI must stay within and above the 150 it aims at; on a 2-core machine 165 CPU minutes would take at least 83 minutes of its 120 (no run was made on such a machine). `make test` runs at most four simulations at once (`JOBS` is the core count, at most 4): a whole-circuit ngspice run holds about 2.4 GB, and in the run of commit 7d93921, with eight at once, the frame and wake runs took about 30 % more CPU time each (181.9 CPU minutes in all, 36 min 28 s). The cuts from the 331 CPU minutes of commit a6deba9 keep every row and are in the design notes: the settle, inl and overload decks drive the array and core from sources, the decks that hold the sequencer run at trtol 2 with steps of at most 2 ns, and four runs at once in place of eight. The largest process, a whole-circuit ngspice run, peaked at 2.41 GiB resident (2,526,780 KiB), under the 2.5 GB allowed a run. The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 161.8 of the 165.0 minutes (a process's last half second and processes shorter than that are missed). Shares are of the 165.0 minutes.
 
 | Bench | Runs | CPU minutes | Share | Peak memory of a run (MB) |
 |---|---|---|---|---|
-| frame | 3 corners | 95.2 | 29 % | 2466 |
-| wake | 3 corners | 64.4 | 20 % | 2463 |
-| settle | 3 corners x 2 loads | 49.3 | 15 % | 2463 |
-| inl | 3 corners | 39.2 | 12 % | 2464 |
-| overload | 3 corners | 27.2 | 8 % | 2464 |
-| offset, kumux.toml | tt x 10 samples | 10.6 | 3 % | 1219 |
-| powerdown | ff_hot | 8.9 | 3 % | 2463 |
-| model | 3 corners | 6.1 | 2 % | 1219 |
-| offset, kumux_array.toml (the array alone) | tt x 10 samples | 5.7 | 2 % | 756 |
-| planted faults of kumux.toml | 2 faults | 4.6 | 1 % | 756 |
-| logic | once | 3.6 | 1 % | 756 |
-| build (with the flow run whose final netlist the benches simulate) and Python tests | | 3.4 | 1 % | 619 |
-| flow | once | 3.0 | 1 % | 619 |
-| follower | 3 corners | 1.7 | 1 % | 756 |
-| stability, kumux.toml and kumux_core.toml | 3 corners each | 1.6 | 0 % | 485 |
-| the rest (feedthrough, DRC, LVS, extraction of every cell, the faults of the drawn cells) | | 3.7 | 1 % | 1299 |
+| frame | 3 corners | 64.5 | 39 % | 2465 |
+| wake | 3 corners, 2 runs each | 41.6 | 25 % | 2464 |
+| offset, kumux.toml | tt x 10 samples | 8.2 | 5 % | 1219 |
+| powerdown | ff_hot | 5.7 | 3 % | 2463 |
+| offset, kumux_array.toml (the array alone) | tt x 10 samples | 5.5 | 3 % | 756 |
+| model | 3 corners | 4.7 | 3 % | 1219 |
+| planted faults of kumux.toml | 2 faults | 4.7 | 3 % | 756 |
+| inl | 3 corners | 4.4 | 3 % | 1219 |
+| overload | 3 corners | 3.7 | 2 % | 1219 |
+| settle | 3 corners x 2 loads | 3.4 | 2 % | 1219 |
+| build (with the flow run whose final netlist the benches simulate) and Python tests |  | 3.3 | 2 % | 599 |
+| logic | once | 3.1 | 2 % | 756 |
+| flow | once | 2.7 | 2 % | 619 |
+| follower | 3 corners | 1.3 | 1 % | 756 |
+| stability, kumux.toml and kumux_core.toml | 3 corners each | 1.4 | 1 % | 485 |
+| the rest (feedthrough, DRC, extraction of every cell, the faults of the drawn cells) |  | 3.6 | 2 % | 1299 |
 
+The run of commit a6deba9, before these cuts, took 52 min 23 s and 331.1 CPU minutes with eight runs at once (frame 95.2, wake 64.4, settle 49.3, inl 39.2 and overload 27.2 minutes); its machine ran at about half the speed of the day of commit 04f2b8d.
 The run of commit 4c051da took 36 min 13 s and 226.6 CPU minutes on this machine.
 The run of commit 04f2b8d took 18 min 59 s and 117 CPU minutes with the sequencer as Yosys wrote it; earlier clean-clone runs took 164 CPU minutes (commit 78f82e1) and 170 (commit 4ecf987) on another machine of the same size. Most of the cut since then is the offset bench, whose ten samples ran the whole circuit with the sequencer through a wake (about 50 CPU minutes) and now drive the selects from sources. The first CI run with the drawn core used 213 CPU minutes; the kit's own ngspice start-up lines, given in each configuration's `[spice] init`, cut the settle deck from 372 s to 192 s on one thread, as the design notes describe.

@@ -17,6 +17,9 @@ class Plot:
     variables: list
     data: dict
 
+    def __contains__(self, name):
+        return name.lower() in self.data
+
     def __getitem__(self, name):
         key = name.lower()
         if key not in self.data:

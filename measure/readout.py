@@ -40,7 +40,7 @@ def select(plot, k):
     """The vector of select k: inside the whole circuit, or driven by a deck without the
     sequencer."""
     for name in (f"v(xdut.sel{k})", f"v(sel{k})"):
-        if name in plot.data:
+        if name in plot:
             return name
     raise waveform.MeasureError(f"the run saved no vector of sel{k}")
 

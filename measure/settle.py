@@ -12,7 +12,7 @@ def figures(plot):
     diff = readout.differential(plot)
     # a record that marks its frame with valid (the model bench's steps) is read from there on
     start_of_frame = 0.0
-    if "v(valid)" in plot.data:
+    if "v(valid)" in plot:
         valid = readout.logic_edges(plot, "v(valid)")
         if valid.size == 0:
             raise waveform.MeasureError("the frame never started")

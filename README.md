@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it
 | Cells the flow put on the free-running clock ahead of its flops, latch and clock gate | at most 1 | 0 |  | tt | 0 | 0 | met |
 | Slope at 1.1 V of the model's follower curve, fitted to a channel driving its bus load | at least 0.95 | 0.9819 |  | ss_cold | 0.9819 | 0.98251 | met |
 
-Every row of the specification is met on extracted transistors. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the 40 MHz readout mode and the match of the routed sequencer's GDS against its typed netlist, which comes with the macro. The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz. On the drawn array it reads -60.6 dB at ff_hot against the stretch limit of -60 dB, because the drawn sample switch couples 1.9 fF from its input to the hold node (design notes). The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The benches that hold the sequencer run at trtol 2 with time steps of at most 2 ns: at trtol 3 and 4 the reads of a frame drifted by up to 0.4 mV, where at 2 they stayed within 0.015 mV of trtol 1 (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
+Every row of the specification is met on extracted transistors. [signoff/pending](signoff/pending), the one list of what is not met or not built, holds the 40 MHz readout mode, the match of the routed sequencer's GDS against its typed netlist, which comes with the macro, and the peak memory of a whole-circuit run read in units of 10^9 bytes (below). The hold feedthrough row is a small-signal transfer from a held input to the differential output, worst over 100 kHz to 100 MHz. On the drawn array it reads -60.6 dB at ff_hot against the stretch limit of -60 dB, because the drawn sample switch couples 1.9 fF from its input to the hold node (design notes). The offset row reads one awake frame with smp, the selects and wake driven from sources, and its ten samples are not the draws of the same seeds in the earlier deck that held the sequencer, because ngspice draws mismatch in the order it expands the devices (design notes). The benches that hold the sequencer run at trtol 2 with time steps of at most 2 ns: at trtol 3 and 4 the reads of a frame drifted by up to 0.4 mV, where at 2 they stayed within 0.015 mV of trtol 1 (design notes). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its source, the main curves, the noise estimate and the model.
 
 ![Alternating frame at 20 MHz](doc/frame_tt.png)
 
@@ -153,7 +153,7 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 | signoff/kumux_array.toml | analog | DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the offset row of kumux_array alone (ten mismatch samples at tt, read at the sense buses with smp and the selects from sources), and the planted fault fault_array_layout |
 | signoff/kumux.toml | models | every whole-circuit row, with kumux_array and kumux_core from their extractions and the sequencer's routed netlist of kit cells, each extracted from the kit's own layout (capacitance only), the model against the transistors, the sequencer's logic bench, reset test and flow, and the planted faults fault_circuit_model and fault_logic |
 
-The clean-clone run of `.ci/run` on commit 2300cf5 (empty HOME, shared/ beside it, 8 cores, nothing else running) took 46 min 36 s and used 165.0 CPU minutes (162.9 user, 2.1 system), as `/usr/bin/time -v` reported for the whole run, and ended SIGNOFF PASS on all three configurations. That is under the 180 CPU minutes that CI must stay within and above the 150 it aims at; on a 2-core machine 165 CPU minutes would take at least 83 minutes of its 120 (no run was made on such a machine). `make test` runs at most four simulations at once (`JOBS` is the core count, at most 4): a whole-circuit ngspice run holds about 2.4 GB, and in the run of commit 7d93921, with eight at once, the frame and wake runs took about 30 % more CPU time each (181.9 CPU minutes in all, 36 min 28 s). The cuts from the 331 CPU minutes of commit a6deba9 keep every row and are in the design notes: the settle, inl and overload decks drive the array and core from sources, the decks that hold the sequencer run at trtol 2 with steps of at most 2 ns, and four runs at once in place of eight. The largest process, a whole-circuit ngspice run, peaked at 2.41 GiB resident (2,526,780 KiB), under the 2.5 GB allowed a run. The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 161.8 of the 165.0 minutes (a process's last half second and processes shorter than that are missed). Shares are of the 165.0 minutes.
+The clean-clone run of `.ci/run` on commit 2300cf5 (empty HOME, shared/ beside it, 8 cores, nothing else running) took 46 min 36 s and used 165.0 CPU minutes (162.9 user, 2.1 system), as `/usr/bin/time -v` reported for the whole run, and ended SIGNOFF PASS on all three configurations. That is under the 180 CPU minutes that CI must stay within and above the 150 it aims at; on a 2-core machine 165 CPU minutes would take at least 83 minutes of its 120 (no run was made on such a machine). `make test` runs at most four simulations at once (`JOBS` is the core count, at most 4): a whole-circuit ngspice run holds about 2.4 GB, and in the run of commit 7d93921, with eight at once, the frame and wake runs took about 30 % more CPU time each (181.9 CPU minutes in all, 36 min 28 s). The cuts from the 331 CPU minutes of commit a6deba9 keep every row and are in the design notes: the settle, inl and overload decks drive the array and core from sources, the decks that hold the sequencer run at trtol 2 with steps of at most 2 ns, and four runs at once in place of eight. The largest process, a whole-circuit ngspice run, peaked at 2,526,780 KiB resident: 2.41 GiB, under the 2.5 GB allowed a run if a GB is 2^30 bytes, but 2.59 GB in units of 10^9 bytes, over it read that way, so it stands in signoff/pending (run_memory). A deck of the array and core alone peaks at 1.22 GB; the rest comes with the routed sequencer's extracted kit cells. The CPU time of each bench was taken beside that run by `python3 scripts/ci_cost.py`, which polls /proc every 0.5 s and charges each process to the bench folder of its working directory or SIGNOFF_DIR; it saw 161.8 of the 165.0 minutes (a process's last half second and processes shorter than that are missed). Shares are of the 165.0 minutes.
 
 | Bench | Runs | CPU minutes | Share | Peak memory of a run (MB) |
 |---|---|---|---|---|

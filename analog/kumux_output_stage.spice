@@ -1,9 +1,14 @@
-.subckt kumux_output_stage gn gp pb out vbn en vdda vdda_out vss
+.subckt kumux_output_stage gn gp pb out vbn en fast vdda vdda_out vss
 
 * enable inverter
 * minimum devices, it only drives the clamp gates
 XIP enb en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* mode inverter
+* minimum devices, it only drives the compensation switches
+XFP fastb fast vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XFN fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * local pmos bias, 20 uA
 * wider than the unit pmos so the tails keep 0.1 V vdsat
@@ -45,10 +50,20 @@ XMP out gp vdda_out vdda_out sky130_fd_pr__pfet_01v8 W=240 L=0.3 nf=30 as=37.12 
 * top plates on the gates, so the bottom plate's substrate capacitance sits on the driven side
 XR1 out m1 vss sky130_fd_pr__res_high_po_5p73 l=0.85
 XC1A gn m1 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-XC1B gn m1 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XC1B gn m1b sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XR2 out m2 vss sky130_fd_pr__res_high_po_5p73 l=0.85
 XC2A gp m2 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-XC2B gp m2 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XC2B gp m2b sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+
+* 40 mhz mode: units b out, so c1 + c2 is 3 pF, 0.3 of the mode's 10 pF
+* the series switch follows the nulling resistor, so its on resistance adds to it; the
+* bottom plates sit at the output level, 0.23 to 0.74 V, where an nmos alone conducts
+* the free bottom plate is shorted to its own gate, so the unit loads that gate with
+* its bottom plate's junctions only, and never with a rail
+XS1 m1 fastb m1b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+XS1S m1b fast gn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XS2 m2 fastb m2b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+XS2S m2b fastb gp vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * power-down
 * the larger clamps sit on the output gates, which carry the 3 pF miller capacitors

@@ -1,11 +1,13 @@
 kumux buffer unity-gain dc transfer over the sense bus range
+.param fast=0
 
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vfast fast 0 {fast * vdd}
 iref vdda iref 10u
 vin in 0 0.5
 
-xcore in out out in2 out2 out2 iref en vbn vdda vdda vdda 0 kumux_core
+xcore in out out in2 out2 out2 iref en fast vbn vdda vdda vdda 0 kumux_core
 vin2 in2 0 0.5
 
 .option reltol=1e-6 vntol=1e-9

@@ -1,6 +1,7 @@
 kumux feedthrough: held input to the differential output, sample switches open
 * small-signal transfer at the hold operating point, so no simulator tolerance sets a floor
 .param cload=10p
+.param fast=0
 
 .include benches/readout_path.spice
 

@@ -1,6 +1,7 @@
 kumux frame: alternating frame at 20 MHz, then re-read with 75 ns slots
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
+.param fast=0
 
 * 20 MHz: edge n at 25 ns + 50 ns n; wake frame from edge 4, measured frame from edge 35
 * 75 ns: edge m at 2800 ns + 75 ns m; re-read from edge 1

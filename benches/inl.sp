@@ -1,5 +1,6 @@
 kumux inl: sixteen evenly spaced levels read at 20 MHz in the first frame after a wake
 .param cload=10p supply_ramp=20n
+.param fast=0
 
 * the sequencer's timing of the inl bench that held it: the trigger captured at the clock edge
 * at 225 ns wakes the circuit, and the frame read is that first frame, slots 0 to 15 from 876 ns

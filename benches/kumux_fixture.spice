@@ -14,6 +14,8 @@ rclk clk_src clk 100
 rrst rst_src rst_n 100
 rtrig trig_src trig 100
 rsleep sleep_src sleep 100
+vfast fast_src 0 {fast * vddd}
+rfast fast_src fast 100
 
 * bench reference, gated by wake
 * the source loses its current as iref nears vdda, as a real one does, so it cannot
@@ -41,7 +43,7 @@ r15 src15 in15 1k
 rref src_ref in_ref 1k
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_ref
-+ out_sig out_ref iref clk rst_n trig sleep busy token_out wake valid vdda vddd 0 kumux
++ out_sig out_ref iref clk rst_n trig sleep fast busy token_out wake valid vdda vddd 0 kumux
 
 * adc input and board
 cload_sig out_sig 0 {cload}

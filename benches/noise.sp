@@ -4,6 +4,7 @@ kumux noise: differential output noise with both channels tracking and selected
 * klu breaks the noise analysis
 .option sparse
 .param cload=10p
+.param fast=0
 
 .include benches/readout_path.spice
 

@@ -1,5 +1,6 @@
 kumux offset: every input and the reference at 1.1 V, one awake frame read at 20 MHz
 .param cload=10p
+.param fast=0
 
 * frame timing
 * as in an awake frame of the sequencer, smp falls at hold, sel_ref and sel0 rise one slot
@@ -40,7 +41,7 @@ xarray in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 
 * buffers and bias
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake fast vbn vdda vdda vdda 0 kumux_core
 
 * adc input and board
 cload_sig out_sig 0 {cload}
@@ -69,6 +70,7 @@ vsel13 sel13_src 0 pulse(0 {vddd} {slot0 + 13*slot} {edge} {edge} {slot + overla
 vsel14 sel14_src 0 pulse(0 {vddd} {slot0 + 14*slot} {edge} {edge} {slot + overlap - edge} 1)
 vsel15 sel15_src 0 pwl(0 0 {slot0 + 15*slot} 0 {slot0 + 15*slot + edge} {vddd})
 rwake wake_src wake 100
+vfast fast 0 {fast * vddd}
 rsmp smp_src smp 100
 rsel_ref sel_ref_src sel_ref 100
 rsel0 sel0_src sel0 100

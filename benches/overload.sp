@@ -1,5 +1,6 @@
 kumux overload: a dead strip at 0 V, a saturated shaper at vdd and an input that fell in sleep
 .param cload=10p supply_ramp=20n
+.param fast=0
 
 * the sequencer's timing of the overload bench that held it: channel 0 falls 200 ns before the
 * trigger, which is captured at the clock edge at 425 ns and wakes the circuit, so slot 0 of the

@@ -1,6 +1,7 @@
 kumux powerdown: asleep with the clock running, then a trigger that must wake it
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
+.param fast=0
 
 * edge n at 25 ns + 50 ns n; current averaged over the microsecond before the trigger,
 * which is captured at edge 42 and wakes the circuit at edge 43

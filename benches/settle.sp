@@ -1,5 +1,6 @@
 kumux settle: falling then rising 0.4 V step between neighbouring channels, 200 ns slots
 .param cload=10p
+.param fast=0
 
 * the array and the core alone, with smp, the selects and wake driven from sources as the
 * sequencer drives them in an awake frame: smp falls at hold, sel_ref and sel0 rise one slot
@@ -43,7 +44,7 @@ xarray in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
 
 * buffers and bias
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake fast vbn vdda vdda vdda 0 kumux_core
 
 * adc input and board
 cload_sig out_sig 0 {cload}
@@ -60,6 +61,7 @@ vsel0 sel0_src 0 pulse(0 {vddd} {hold + slot} {edge} {edge} {slot1 - hold - slot
 vsel1 sel1_src 0 pulse(0 {vddd} {slot1} {edge} {edge} {long + overlap - edge} 1)
 vsel2 sel2_src 0 pwl(0 0 {slot2} 0 {slot2 + edge} {vddd})
 rwake wake_src wake 100
+vfast fast 0 {fast * vddd}
 rsmp smp_src smp 100
 rsel_ref sel_ref_src sel_ref 100
 rsel0 sel0_src sel0 100

@@ -1,9 +1,11 @@
 kumux buffer loop gain at the signal buffer's feedback input
 
 .param cload=20p
+.param fast=0
 
 vdda vdda 0 {vdd}
 ven en 0 {vdd}
+vfast fast 0 {fast * vdd}
 iref vdda iref 10u
 
 * sense bus at mid-range through the bus resistance
@@ -13,7 +15,7 @@ csig sense_sig 0 1p
 rref bus sense_ref 2k
 cref sense_ref 0 1p
 
-xcore sense_sig fb_sig out_sig sense_ref out_ref out_ref iref en vbn vdda vdda_out_sig vdda_out_ref 0
+xcore sense_sig fb_sig out_sig sense_ref out_ref out_ref iref en fast vbn vdda vdda_out_sig vdda_out_ref 0
 + kumux_core
 
 * output stages on their own supplies, so iq is each pin's current at rest

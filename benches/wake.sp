@@ -1,6 +1,7 @@
 kumux wake: first sample after a trigger from sleep against an awake read, buses started at vss and at vdd
 .include benches/kumux_fixture.spice
 .param cload=10p
+.param fast=0
 .param bus_high=0
 * supplies already up at the start, so the buses hold their starting rail
 * without forward-biasing the switches' junctions to a well still at 0 V

@@ -41,7 +41,7 @@ rref src_ref in_ref 1k
 xarray in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in_ref
 + smp sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel_ref
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake fast vbn vdda vdda vdda 0 kumux_core
 
 * adc input and board
 cload_sig out_sig 0 {cload}
@@ -74,6 +74,7 @@ vsel15 sel15_src 0 pwl(0 0 {slot0 + 15 * clock} 0 {slot0 + 15 * clock + edge} {v
 * valid marks the slots for the measurement and drives nothing
 vvalid valid 0 pwl(0 0 {slot0} 0 {slot0 + edge} {vddd} {frame_end} {vddd} {frame_end + edge} 0)
 rwake wake_src wake 100
+vfast fast 0 {fast * vddd}
 rsmp smp_src smp 100
 rsel_ref sel_ref_src sel_ref 100
 rsel0 sel0_src sel0 100

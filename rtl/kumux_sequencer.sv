@@ -1,10 +1,12 @@
 module kumux_sequencer #(
-    parameter int WAKE_CYCLES = 12
+    parameter int WAKE_CYCLES = 12,
+    parameter int WAKE_CYCLES_FAST = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        trig,
     input  logic        sleep,
+    input  logic        fast,
     output logic        smp,
     output logic [15:0] sel,
     output logic        sel_ref,
@@ -14,7 +16,8 @@ module kumux_sequencer #(
     output logic        token_out
 );
 
-    localparam int COUNT_BITS = $clog2(WAKE_CYCLES + 1);
+    localparam int LONGEST_LEAD = WAKE_CYCLES > WAKE_CYCLES_FAST ? WAKE_CYCLES : WAKE_CYCLES_FAST;
+    localparam int COUNT_BITS = $clog2(LONGEST_LEAD + 1);
 
     // reset synchroniser
     logic [1:0] reset_pipe;
@@ -99,8 +102,9 @@ module kumux_sequencer #(
                         state    <= LEAD_IN;
                         hold_reg <= 1'b1;
                         wake_reg <= 1'b1;
-                        if (wake_reg) lead_count <= COUNT_BITS'(1);
-                        else          lead_count <= COUNT_BITS'(WAKE_CYCLES - 1);
+                        if (wake_reg)  lead_count <= COUNT_BITS'(1);
+                        else if (fast) lead_count <= COUNT_BITS'(WAKE_CYCLES_FAST - 1);
+                        else           lead_count <= COUNT_BITS'(WAKE_CYCLES - 1);
                     end
                 end
 

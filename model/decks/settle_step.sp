@@ -1,10 +1,12 @@
 kumux model: settling step on the transistors, two channels, reference, bus loads and core at 10 pF
 .include $header
 .include $netlist
+.param fast=0
 
 vdda vdda 0 {vdd}
 iref vdda iref 10u
 vwake wake 0 {vddd}
+vfast fast 0 {fast * vddd}
 
 * sequencer timing with 1 ns edges and 200 ns slots: hold, slot 0 on channel 0 (high),
 * slot 1 on channel 1 (low), slot 2 on channel 0 again; each select falls 0.5 ns after
@@ -25,7 +27,7 @@ voff off 0 0
 xarray in0 in1 rest rest rest rest rest rest rest rest rest rest rest rest rest rest in_ref
 + smp sel0 sel1 off off off off off off off off off off off off off off sel_ref
 + wake force_sig sense_sig force_ref sense_ref vbn vdda 0 kumux_array
-xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake vbn vdda vdda vdda 0 kumux_core
+xcore sense_sig out_sig out_sig sense_ref out_ref out_ref iref wake fast vbn vdda vdda vdda 0 kumux_core
 
 cload_sig out_sig 0 10p
 cload_ref out_ref 0 10p

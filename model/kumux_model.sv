@@ -46,6 +46,7 @@ module kumux_model #(
     input logic [15:0] sel,
     input logic sel_ref,
     input logic wake,
+    input logic fast,
     output real out_sig,
     output real out_ref
 );

@@ -1,11 +1,12 @@
 kumux inl: sixteen evenly spaced levels read at 20 MHz in the first frame after a wake
-.param cload=10p supply_ramp=20n
+.param cload=10p supply_start=0 supply_ramp=20n
 .param fast=0
 
 * the sequencer's timing of the inl bench that held it: the trigger captured at the clock edge
 * at 225 ns wakes the circuit, and the frame read is that first frame, slots 0 to 15 from 876 ns
 .param wake_at=226n
-.include benches/wake_frame_sources.spice
+.param clock=50n lead=12 reread=75n
+.include benches/frame_sources.spice
 
 * 0.9 to 1.3 V in fifteen equal steps
 vs0 src0 0 0.9

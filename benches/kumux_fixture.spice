@@ -14,7 +14,10 @@ rclk clk_src clk 100
 rrst rst_src rst_n 100
 rtrig trig_src trig 100
 rsleep sleep_src sleep 100
-vfast fast_src 0 {fast * vddd}
+
+* mode pin, static; a deck that raises it while asleep sets fast_at
+.param fast_at=1
+vfast fast_src 0 pwl(0 {fast * vddd} {fast_at} {fast * vddd} {fast_at + 1n} {vddd})
 rfast fast_src fast 100
 
 * bench reference, gated by wake

@@ -1,12 +1,13 @@
 kumux overload: a dead strip at 0 V, a saturated shaper at vdd and an input that fell in sleep
-.param cload=10p supply_ramp=20n
+.param cload=10p supply_start=0 supply_ramp=20n
 .param fast=0
 
 * the sequencer's timing of the overload bench that held it: channel 0 falls 200 ns before the
 * trigger, which is captured at the clock edge at 425 ns and wakes the circuit, so slot 0 of the
 * wake frame starts at 1076 ns and slot 8 at 1476 ns
 .param wake_at=426n
-.include benches/wake_frame_sources.spice
+.param clock=50n lead=12 reread=75n
+.include benches/frame_sources.spice
 
 * slot 0 holds the channel that fell in sleep and slot 1 one that stayed at 0.9 V;
 * slot 4 follows the dead strip and slot 2 the same step from a normal channel;

@@ -1,13 +1,16 @@
-kumux powerdown: asleep with the clock running, then a trigger that must wake it
+kumux powerdown: asleep with the clock running at 20 MHz, then at 40 MHz with fast high, then a trigger that must wake it
 .include benches/kumux_fixture.spice
 .param cload=10p supply_ramp=20n
 .param fast=0
 
-* edge n at 25 ns + 50 ns n; current averaged over the microsecond before the trigger,
-* which is captured at edge 42 and wakes the circuit at edge 43
-vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 46)
+* 20 MHz: edge n at 25 ns + 50 ns n, to 2100 ns; fast rises at 2110 ns, asleep
+* 40 MHz: edge m at 2125 ns + 25 ns m; the trigger captured at edge 48 wakes the circuit
+* current averaged over the microsecond before fast rises, and over the one before the trigger
+.param fast_at=2110n
+vclk_slow clk_mid 0 pulse(0 {vddd} 25n 1n 1n 24n 50n 42)
+vclk_fast clk_src clk_mid pulse(0 {vddd} 2125n 1n 1n 11.5n 25n 52)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 2100n 0 2101n {vddd} 2150n {vddd} 2151n 0)
+vtrig trig_src 0 pwl(0 0 3310n 0 3311n {vddd} 3330n {vddd} 3331n 0)
 vsleep sleep_src 0 {vddd}
 
 vhigh high 0 1.3
@@ -30,9 +33,9 @@ vs14 src14 high 0
 vs15 src15 low 0
 vsref src_ref low 0
 
-.save v(wake) v(trig) i(vdda) i(vddd)
+.save v(wake) v(trig) v(fast) i(vdda) i(vddd)
 * time steps of at most 2 ns; the flops' edges take far smaller ones
-.tran 1n 2300n 0 2n uic
+.tran 1n 3400n 0 2n uic
 .control
 run
 write powerdown.raw

@@ -11,22 +11,30 @@ SETTLED_DELAY = 65e-9
 HANDOVER_WINDOW = 20e-9
 
 
-def figures(plot):
-    first = readout.read_frame(plot, 0)
-    fast = readout.read_frame(plot, 1)
+def reads(plot, delay):
+    """Read error of the awake frame against the settled re-read, the wake frame against the
+    awake one, and gain, with the frames read at the given delay into each slot."""
+    first = readout.read_frame(plot, 0, delay)
+    fast = readout.read_frame(plot, 1, delay)
     settled = readout.read_frame(plot, 2, SETTLED_DELAY)
     high = np.arange(readout.SLOTS) % 2 == 0
     error = waveform.read_error(fast, settled, high, STEP)
+    gain = (settled[high].mean() - settled[~high].mean()) / STEP
+    return {"read_error_mv": error * 1e3, "gain": gain,
+            "wake_frame_error_mv": float(np.max(np.abs(first - fast))) * 1e3}
 
+
+def awake_power(plot):
+    """Mean power over the second busy pulse, the awake frame."""
     busy_rise = readout.logic_edges(plot, "v(busy)", "rise")
     busy_fall = readout.logic_edges(plot, "v(busy)", "fall")
     if len(busy_rise) < 2 or len(busy_fall) < 2:
-        raise waveform.MeasureError("the 20 MHz frame has no complete busy pulse")
-    power = readout.average_power(plot, busy_rise[1], busy_fall[1])
+        raise waveform.MeasureError("the awake frame has no complete busy pulse")
+    return readout.average_power(plot, busy_rise[1], busy_fall[1])
 
-    gain = (settled[high].mean() - settled[~high].mean()) / STEP
-    return {"read_error_mv": error * 1e3, "active_mw": power * 1e3, "gain": gain,
-            "wake_frame_error_mv": float(np.max(np.abs(first - fast))) * 1e3,
+
+def figures(plot):
+    return {**reads(plot, readout.SAMPLE_DELAY), "active_mw": awake_power(plot) * 1e3,
             "overlap_ns": overlap(plot) * 1e9}
 
 

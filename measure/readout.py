@@ -9,6 +9,8 @@ import numpy as np
 from measure import raw, waveform
 
 SAMPLE_DELAY = 35e-9
+# the 40 MHz mode samples at the same 70 % of its 25 ns slot
+FAST_SAMPLE_DELAY = 17.5e-9
 SLOTS = 16
 
 # every bench holds rst_n low until 100 ns; outputs can glitch while the supplies ramp

@@ -30,7 +30,7 @@ def first_sample(plot, awake):
     valid = readout.logic_edges(plot, "v(valid)")
     if trig.size == 0 or valid.size == 0:
         raise waveform.MeasureError("the record lacks the trigger or the wake frame")
-    slot1 = readout.logic_edges(plot, "v(xdut.sel1)")
+    slot1 = readout.logic_edges(plot, readout.select(plot, 1))
     slot1 = slot1[slot1 > valid[0]]
     if slot1.size == 0:
         raise waveform.MeasureError("slot 0 of the wake frame never ended")

@@ -246,3 +246,33 @@ def test_offset_truncated_raw_file_fails(rc_step, logic_supply, monkeypatch, tmp
     with pytest.raises(SystemExit) as stop:
         readout.main(offset.figures, "offset.raw")
     assert stop.value.code == 1
+
+
+def powerdown_record(fast_at=2.11e-6, trigger_at=3.31e-6, wake_at=3.33e-6):
+    """Supply currents of 3 uA before fast rises and 5 uA after it, split between vdda and vddd."""
+    t = np.linspace(0, 3.4e-6, 34001)
+    edge = 1e-9
+
+    def step(at):
+        return 1.8 * np.clip((t - at) / edge, 0, 1)
+
+    current = np.where(t < fast_at + 50e-9, 3e-6, 5e-6)
+    return {"time": t, "i(vdda)": -0.75 * current, "i(vddd)": -0.25 * current,
+            "v(fast)": step(fast_at), "v(trig)": step(trigger_at) - step(trigger_at + 20e-9),
+            "v(wake)": step(wake_at)}
+
+
+def test_powerdown_reads_each_mode_over_its_own_microsecond(monkeypatch):
+    from measure import powerdown
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    figures = powerdown.figures(powerdown_record())
+    assert figures["ipd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["ipd_fast_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [{"fast_at": 2.5e-6}, {"wake_at": 3.2e-6}])
+def test_powerdown_fails_on_a_late_fast_edge_or_an_early_wake(monkeypatch, change):
+    from measure import powerdown
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    with pytest.raises(waveform.MeasureError):
+        powerdown.figures(powerdown_record(**change))

@@ -8,7 +8,7 @@ kumux power_fast: the whole circuit reads an alternating frame at 40 MHz after a
 * clock after the wake frame ends, starts the awake frame, whose slot 0 starts at edge 53
 vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 11.5n 25n 70)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
-vtrig trig_src 0 pwl(0 0 200n 0 201n {vddd} 220n {vddd} 221n 0
+vtrig trig_src 0 pwl(0 0 205n 0 206n {vddd} 235n {vddd} 236n 0
 + 1260n 0 1261n {vddd} 1280n {vddd} 1281n 0)
 vsleep sleep_src 0 0
 

@@ -39,7 +39,8 @@ Block diagram
             | a dummy channel at each end of the row            |
             +---------------------------------------------------+
    iref (10 uA) -- kumux_bias -- vbn, enabled by wake
-   clk rst_n trig sleep -- kumux_sequencer -- smp, sel[15:0], sel_ref, wake, valid, busy, token_out
+   fast -- both buffers: one Miller unit of each pair out, for 40 MHz into 10 pF
+   clk rst_n trig sleep fast -- kumux_sequencer -- smp, sel[15:0], sel_ref, wake, valid, busy, token_out
 
 The channels stand in one row, kumux_array: a dummy channel, channels 0 to 7,
 the reference channel, channels 8 to 15 and a second dummy, with both bus
@@ -79,7 +80,7 @@ Pins
      - bias reference, to be switched off by the system while wake is low
    * - clk
      - input
-     - 1.8 V CMOS, 20 MHz
+     - 1.8 V CMOS, 20 MHz, or 40 MHz with fast high
      - readout clock
    * - rst_n
      - input
@@ -93,6 +94,11 @@ Pins
      - input
      - 1.8 V CMOS
      - power down after the frame, wake on the next trigger
+   * - fast
+     - input
+     - 1.8 V CMOS, static
+     - 40 MHz readout mode into at most 10 pF, changed only in reset or
+       while asleep
    * - busy
      - output
      - 1.8 V CMOS
@@ -138,6 +144,15 @@ that captures the next trigger raises wake, one clock ahead of the hold, so the
 followers are biased while the hold capacitors still track. The hold then comes
 at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
 (12, 600 ns) after the hold. The system must switch iref with wake.
+
+With fast high the readout runs at 40 MHz into at most 10 pF. Each slot lasts
+25 ns, and the ADC samples 17.5 ns after the select edge, the same 70 % of the
+slot. The pin takes one Miller unit of each split capacitor out of both
+buffers, so C1 + C2 is 3 pF, 0.3 of the mode's largest load, and the loop's
+unity-gain frequency about doubles at the same current. The channels, the
+bias and the slot timing are those of the 20 MHz mode, and only the lead-in
+after a wake is longer, WAKE_CYCLES_FAST clocks (24, again 600 ns). fast may
+change only in reset or while asleep.
 
 .. image:: datasheet_timing.png
 

@@ -18,7 +18,8 @@ in_ref 1k┤ kumux_channel (ref) ──┬─ force_ref ─ kumux_bus_load │
          │ a dummy channel at each end of the row              │   (reference)
          └─────────────────────────────────────────────────────┘
 iref (10 uA) ── kumux_bias ── vbn, powered by wake          (kumux_core: both buffers and the bias)
-clk rst_n trig sleep ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake, valid, busy, token_out
+fast ── both buffers: one Miller unit of each pair out, for 40 MHz into 10 pF
+clk rst_n trig sleep fast ── kumux_sequencer ── smp, sel[15:0], sel_ref, wake, valid, busy, token_out
 ```
 
 Each follower drives its bus pair through two switches. The force switch carries the 200 uA bus-load current, and the buffer takes its input from the sense bus, which carries no DC current, so the switch drop never reaches the output.
@@ -70,10 +71,11 @@ The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 1
 | in_ref | input | shaper baseline | reference channel input |
 | out_sig, out_ref | output | about 0.23 to 0.72 V | buffer outputs, 10 to 20 pF each |
 | iref | input | 10 uA into the pin | bench reference current, to be gated off while asleep |
-| clk | input | 1.8 V CMOS, 20 MHz | readout clock |
+| clk | input | 1.8 V CMOS, 20 MHz, or 40 MHz with fast high | readout clock |
 | rst_n | input | 1.8 V CMOS | asynchronous reset, synchronous release |
 | trig | input | 1.8 V CMOS, one clock wide | hold all channels and read one frame |
 | sleep | input | 1.8 V CMOS | power down after the frame, wake on the next trigger |
+| fast | input | 1.8 V CMOS, static | 40 MHz readout mode into at most 10 pF; changed only in reset or while asleep |
 | busy | output | 1.8 V CMOS | high from the hold to the end of the frame |
 | valid | output | 1.8 V CMOS | high during slots 0 to 15 |
 | wake | output | 1.8 V CMOS | high while the analogue blocks are powered |
@@ -85,6 +87,8 @@ The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 1
 At rest smp is high and every hold capacitor tracks its input. A trigger captured on a clock edge makes the next edge the hold: smp falls and busy rises. When the circuit is awake, sel_ref and sel0 rise one clock later, one lead-in clock passes with both buses driven, and slot 0 starts with valid. Each slot lasts one clock (50 ns), and the ADC samples 35 ns into it. Consecutive selects overlap by a kit delay gate (make before break), because an undriven bus would be pulled toward vss. After slot 15 the selects fall, smp rises and busy falls. A trigger while busy is ignored, and so is one captured at the edge at which busy falls, because the system that sent it saw busy high. The first trigger that counts is captured one edge later.
 
 Reset leaves the circuit asleep. Only a trigger ends the asleep state. The edge that captures it raises wake, one clock ahead of the hold, so the followers are biased and the sleep ties open while the hold capacitors still track their inputs. The hold comes at the next edge, as in an awake frame, sel_ref and sel0 rise one clock after it, and slot 0 starts WAKE_CYCLES clocks after the hold (12, 600 ns). The first frame after a wake therefore reads like an awake one. With sleep high at the end of a frame, wake falls, and the bias, bus loads, channel sinks and buffers turn off. The frame registers' clock is then gated, and only the trigger capture and the clock gate stay clocked. While asleep each channel's follower source is tied to its hold node, so a channel whose input moved during sleep starts the hold from its own level.
+
+With fast high the readout runs at 40 MHz into at most 10 pF. Each slot lasts 25 ns and the ADC samples 17.5 ns into it, the same 70 % of the slot. The pin switches one Miller unit of each split capacitor out of both buffers, so C1 + C2 is 3 pF, 0.3 of the mode's largest load, and the buffers' bandwidth about doubles at the same current. The switch of each unit sits behind its nulling resistor, and the unit's free plate is shorted to its own gate, so it leaves only its bottom plate's junctions on that gate. The channels, the bias and the sequencer's slot timing are unchanged, so pedestal, offset and linearity are those of the 20 MHz mode. Only the lead-in after a wake is longer, WAKE_CYCLES_FAST clocks (24, again 600 ns). fast may change only in reset or while asleep.
 
 ## Layout
 

@@ -195,6 +195,27 @@ Clock tree on the free-running clock
    1.94 uA at ff_hot (``signoff sim`` of the powerdown bench at ff_hot, the
    old final netlist and the new one in turn).
 
+Fast pin left open in the logic benches
+   When the sequencer gained its fast input, the logic bench, the reset test
+   and the sequencer's unit bench still instantiated it without the pin.
+   Icarus left the input at z, which the RTL's if statement takes as low, so
+   the RTL frames kept passing, but on Yosys's netlist and on the flow's final
+   netlist the lead-in after a wake from sleep went unknown. The reset test
+   read 167 unknown outputs and missed 9 states in each of its four netlist
+   runs, so logic.failures read 36 and logic.unknown_outputs 668 (``signoff
+   sim`` of the logic bench at tt on the schematic, commit 58af217). Every
+   bench now drives fast, low with a 50 ns clock and high with a 25 ns clock,
+   and changes it while asleep and in reset.
+
+Kit-cell entries out of date after the 25 ns flow
+   At a 25 ns clock the flow's clock tree chose other clock-load cells, and
+   its final netlist holds a clkbuf_1 and no clkinv_2 (168 cells against
+   169 at 50 ns). The [[cell]] entries that scripts/kit_cells.py types into
+   signoff/kumux.toml then no longer matched the routed sequencer, and
+   tests/test_kit_cells.py failed. The entries are renewed with ``python3
+   scripts/kit_cells.py --write`` after make sequencer, and until then
+   signoff/pending lists them.
+
 Whole circuit
 -------------
 

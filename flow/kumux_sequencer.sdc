@@ -1,25 +1,39 @@
 current_design kumux_sequencer
 
 # clock
-set period 50.0
+# the 40 MHz mode is the tighter of the two, so the block is timed at its period
+set period 25.0
 create_clock -name clk -period $period [get_ports clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # chip-level interface
-# the neighbouring logic runs on the same 20 MHz clock and is given 40 % of the period
+# the neighbouring logic runs on the same clock and is given 40 % of the period
 set logic_inputs [get_ports {trig sleep}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n trig sleep}]
+set logic_outputs [get_ports {valid busy token_out}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n trig sleep fast}]
 set_input_delay -clock clk -max [expr {0.4 * $period}] $logic_inputs
 set_input_delay -clock clk -min 1.0 $logic_inputs
-set_output_delay -clock clk -max [expr {0.4 * $period}] [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+set_output_delay -clock clk -max [expr {0.4 * $period}] $logic_outputs
+set_output_delay -clock clk -min 0.0 $logic_outputs
 
 # rst_n falls at any time and is released through the two-flop synchroniser, so its
 # own path keeps only a bound of one period and no hold check
 set_max_delay $period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# fast changes only in reset or while asleep, when the gated clock is stopped, so no
+# path from it is timed
+set_false_path -from [get_ports fast]
+
+# analogue outputs
+# No flop receives smp, sel, sel_ref or wake, so each is bounded by its own delay from the
+# clock edge that launches it. Between 0 and 5 ns, the ADC's sample 17.5 ns after a select
+# edge still comes before the next edge of the 25 ns clock moves any of them.
+set analogue_outputs [get_ports {smp sel[*] sel_ref wake}]
+set_max_delay 5.0 -from [get_clocks clk] -to $analogue_outputs
+set_min_delay 0.0 -from [get_clocks clk] -to $analogue_outputs
 
 # analogue loads
 # each of smp, sel and wake meets one first inverter in every channel it reaches (nfet

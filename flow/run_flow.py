@@ -28,6 +28,13 @@ CLOCK_PINS = {"CLK", "GATE", "GATE_N"}
 FREE_CLOCK = "clk"
 DERATES = ("set_timing_derate -early 0.95", "set_timing_derate -late 1.05")
 
+# the outputs bounded by their own clock-to-output delay, and the corners that give its extremes
+ANALOGUE_OUTPUTS = ("smp", *(f"sel[{k}]" for k in range(16)), "sel_ref", "wake")
+LATE_CORNER, EARLY_CORNER = "slow", "fast"
+OUTPUT_TIMING = ROOT / "flow/output_timing.tcl"
+# the second timing run must give the flow's own worst slacks, which the metrics round to 1 ps
+SLACK_AGREEMENT = 0.001
+
 
 class FlowError(Exception):
     pass
@@ -124,15 +131,101 @@ def metric(metrics, key):
     return value
 
 
-def read_results(work):
-    paths = {
+def clock_period(constraints):
+    match = re.search(r"create_clock\s[^\n]*-period\s+([0-9.]+)", constraints)
+    if not match:
+        raise FlowError("the final constraints create no clock with a period")
+    return float(match.group(1))
+
+
+def flow_liberty(report_log):
+    """The corners and Liberty files that the flow's final report read, in its order."""
+    pairs = re.findall(r"^read_liberty -corner (\S+) (\S+)$", report_log, re.MULTILINE)
+    corners = [corner for corner, _ in pairs]
+    for corner in CORNERS:
+        if corner not in corners:
+            raise FlowError(f"the final report read no Liberty for corner {corner}")
+    return pairs
+
+
+def parse_output_timing(text):
+    """Worst paths by check and corner, and each bounded output's arrival by check and corner."""
+    if "end of output timing" not in text:
+        raise FlowError("the timing rerun did not reach its end")
+    worst, outputs = {}, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("worst", "output"):
+            continue
+        if fields[-1] == "none":
+            raise FlowError(f"the timing rerun found no path for: {' '.join(fields[1:-1])}")
+        if fields[0] == "worst":
+            if len(fields) != 7:
+                raise FlowError(f"unreadable worst path line: {line}")
+            check, corner, start, net, end, slack = fields[1:]
+            worst[(check, corner)] = {"start": start, "net": net, "end": end, "slack": float(slack)}
+        else:
+            if len(fields) != 6:
+                raise FlowError(f"unreadable output line: {line}")
+            check, corner, port, arrival, start = fields[1:]
+            outputs[(check, corner, port)] = {"arrival": float(arrival), "start": start}
+    for check in ("max", "min"):
+        for corner in CORNERS:
+            if (check, corner) not in worst:
+                raise FlowError(f"the timing rerun gave no worst {check} path at corner {corner}")
+            for port in ANALOGUE_OUTPUTS:
+                if (check, corner, port) not in outputs:
+                    raise FlowError(f"the timing rerun gave no {check} delay to {port} at corner {corner}")
+    return worst, outputs
+
+
+def output_timing(paths):
+    """Time the final netlist again on its parasitics, with the flow's Liberty and constraints."""
+    sta = shutil.which("sta")
+    if sta is None:
+        raise FlowError("sta not found on PATH")
+    liberty = flow_liberty(paths["report log"].read_text())
+    env = dict(os.environ,
+               TIMING_LIBERTY=" ".join(f"{corner} {path}" for corner, path in liberty),
+               TIMING_NETLIST=str(paths["final netlist"]), TIMING_TOP="kumux_sequencer",
+               TIMING_SPEF=str(paths["final parasitics"]), TIMING_SDC=str(paths["final constraints"]),
+               TIMING_OUTPUTS=" ".join(ANALOGUE_OUTPUTS))
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(OUTPUT_TIMING)], env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (paths["final report"].parent / "output_timing.log").write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-10:])
+        raise FlowError(f"the timing rerun exited with {result.returncode}:\n{tail}")
+    return parse_output_timing(result.stdout)
+
+
+def timing_summary(worst, outputs, setup, hold):
+    """Check the rerun against the flow's slacks and take the clock-to-output extremes."""
+    for check, slack in (("max", setup), ("min", hold)):
+        rerun = min(worst[(check, corner)]["slack"] for corner in CORNERS)
+        if abs(rerun - slack) > SLACK_AGREEMENT:
+            raise FlowError(f"the timing rerun gives a worst {check} slack of {rerun:.4f} ns, "
+                            f"the flow's metrics {slack:.4f} ns")
+    latest = max(ANALOGUE_OUTPUTS, key=lambda port: outputs[("max", LATE_CORNER, port)]["arrival"])
+    earliest = min(ANALOGUE_OUTPUTS, key=lambda port: outputs[("min", EARLY_CORNER, port)]["arrival"])
+    return latest, earliest
+
+
+def result_paths(work):
+    return {
         "final netlist": work / "results" / STAGE / "6_final.v",
         "final constraints": work / "results" / STAGE / "6_final.sdc",
         "final DEF": work / "results" / STAGE / "6_final.def",
+        "final parasitics": work / "results" / STAGE / "6_final.spef",
         "final report": work / "reports" / STAGE / "6_finish.rpt",
         "final metrics": work / "logs" / STAGE / "6_report.json",
         "routing metrics": work / "logs" / STAGE / "5_2_route.json",
+        "report log": work / "logs" / STAGE / "6_report.log",
     }
+
+
+def read_results(work):
+    paths = result_paths(work)
     for what, path in paths.items():
         if not path.is_file():
             raise FlowError(f"the flow left no {what} ({path})")
@@ -146,6 +239,7 @@ def read_results(work):
         raise FlowError("kept cells without supply connections: " + ", ".join(unpowered))
 
     constraints = re.sub(r"\s+", " ", paths["final constraints"].read_text())
+    period = clock_period(constraints)
     for derate in DERATES:
         if not re.search(re.escape(derate) + r"0*\b", constraints):
             raise FlowError(f"the final constraints lost '{derate}'")
@@ -164,7 +258,8 @@ def read_results(work):
     if violations != int(violations):
         raise FlowError(f"violation count {violations} is not a whole number")
     on_clock, sinks = free_clock_cells(final_netlist)
-    return setup, hold, int(violations), on_clock, sinks
+    return {"setup": setup, "hold": hold, "violations": int(violations), "on_clock": on_clock,
+            "sinks": sinks, "period": period}
 
 
 def run_flow(work):
@@ -194,18 +289,36 @@ def main():
 
     try:
         run_flow(work)
-        setup, hold, violations, on_clock, sinks = read_results(work)
+        results = read_results(work)
+        worst, outputs = output_timing(result_paths(work))
+        latest, earliest = timing_summary(worst, outputs, results["setup"], results["hold"])
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     print(f"flow: all {len(KEPT_CELLS)} kept cells are in the final netlist and on VDD and VSS")
-    print(f"flow: {FREE_CLOCK} reaches {len(sinks)} clock pins: {', '.join(sinks)}")
-    print(f"flow: cells on {FREE_CLOCK} ahead of them: {', '.join(on_clock) or 'none'}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"route_violations = {violations}")
-    print(f"free_clock_cells = {len(on_clock)}")
+    print(f"flow: {FREE_CLOCK} reaches {len(results['sinks'])} clock pins: {', '.join(results['sinks'])}")
+    print(f"flow: cells on {FREE_CLOCK} ahead of them: {', '.join(results['on_clock']) or 'none'}")
+    for check, name in (("max", "setup"), ("min", "hold")):
+        for corner in CORNERS:
+            path = worst[(check, corner)]
+            print(f"flow: worst {name} path at a {results['period']:g} ns clock, {corner} corner: "
+                  f"{path['start']} (net {path['net']}) to {path['end']}, slack {path['slack']:.4f} ns")
+    for corner in CORNERS:
+        late = max(outputs[("max", corner, port)]["arrival"] for port in ANALOGUE_OUTPUTS)
+        early = min(outputs[("min", corner, port)]["arrival"] for port in ANALOGUE_OUTPUTS)
+        print(f"flow: clock to smp, sel[15:0], sel_ref and wake: {early:.4f} to {late:.4f} ns at the "
+              f"{corner} corner")
+    late = outputs[("max", LATE_CORNER, latest)]
+    early = outputs[("min", EARLY_CORNER, earliest)]
+    print(f"flow: latest output {latest} from {late['start']} at the {LATE_CORNER} corner, "
+          f"earliest {earliest} from {early['start']} at the {EARLY_CORNER} corner")
+    print(f"setup_slack_ns = {results['setup']:.4f}")
+    print(f"hold_slack_ns = {results['hold']:.4f}")
+    print(f"route_violations = {results['violations']}")
+    print(f"free_clock_cells = {len(results['on_clock'])}")
+    print(f"clock_to_output_max_ns = {late['arrival']:.4f}")
+    print(f"clock_to_output_min_ns = {early['arrival']:.4f}")
     return 0
 
 

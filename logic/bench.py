@@ -21,8 +21,14 @@ RESET_BENCH = ROOT / "logic/kumux_reset_tb.sv"
 ROUTED = ROOT / "build/sequencer/kumux_sequencer_routed.v"
 PARAMS = "kumux_model_params.svh"
 
-# the default in full, and a value that needs a wider lead-in counter in the frames it bears on
-WAKE_RUNS = ((12, False), (16, True))
+# Each mode in full at the default counts, whose lead-in counter takes its width from
+# WAKE_CYCLES_FAST, and the frames that the wake count bears on with WAKE_CYCLES 16 beside a
+# fast count of 4, so that the width must come from WAKE_CYCLES.
+LOGIC_RUNS = (
+    {"fast": False, "wake_cycles": 12, "wake_cycles_fast": 24, "wake_only": False},
+    {"fast": False, "wake_cycles": 16, "wake_cycles_fast": 4, "wake_only": True},
+    {"fast": True, "wake_cycles": 12, "wake_cycles_fast": 24, "wake_only": False},
+)
 
 LOGIC_SUMMARY = re.compile(r"^failed checks (\d+) of (\d+)$", re.M)
 LOGIC_END = "end of logic bench"
@@ -122,13 +128,18 @@ def parse_reset(log):
 
 def logic_bench(folder, params):
     failures = 0
-    for wake_cycles, wake_only in WAKE_RUNS:
-        step = f"logic_wake{wake_cycles}"
-        image = compile_bench(step, folder, "kumux_logic_tb", [RTL, MODEL, LOGIC_BENCH],
-                              ["-DUNIT_DELAY=", f"-I{params}", f"-Pkumux_logic_tb.WAKE_CYCLES={wake_cycles}",
-                               f"-Pkumux_logic_tb.WAKE_ONLY={int(wake_only)}"])
+    for run in LOGIC_RUNS:
+        mode = "fast" if run["fast"] else "slow"
+        count = run["wake_cycles_fast"] if run["fast"] else run["wake_cycles"]
+        step = f"logic_{mode}_wake{count}"
+        options = ["-DUNIT_DELAY=", f"-I{params}"]
+        options += [f"-Pkumux_logic_tb.{name}={int(run[key])}" for name, key in (
+            ("FAST", "fast"), ("WAKE_CYCLES", "wake_cycles"), ("WAKE_CYCLES_FAST", "wake_cycles_fast"),
+            ("WAKE_ONLY", "wake_only"))]
+        image = compile_bench(step, folder, "kumux_logic_tb", [RTL, MODEL, LOGIC_BENCH], options)
         failed, checks = parse_logic(simulate(step, folder, image))
-        print(f"logic bench, WAKE_CYCLES {wake_cycles}: {failed} of {checks} checks failed")
+        print(f"logic bench, {'40' if run['fast'] else '20'} MHz, WAKE_CYCLES {run['wake_cycles']}, "
+              f"WAKE_CYCLES_FAST {run['wake_cycles_fast']}: {failed} of {checks} checks failed")
         failures += failed
     return failures
 
@@ -139,13 +150,15 @@ def reset_test(folder, netlist, routed):
     for design, source in (("rtl", RTL), ("netlist", netlist), ("routed netlist", routed)):
         step = f"reset_{design.replace(' ', '_')}"
         image = compile_bench(step, folder, "kumux_reset_tb", [source, RESET_BENCH], ["-DUNIT_DELAY=#1"])
-        for phase, plusargs in (("low", ()), ("high", ("+reset_in_high_phase",))):
-            log = simulate(f"{step}_{phase}", folder, image, plusargs)
-            unknown, resets, missed = parse_reset(log)
-            print(f"reset test on the {design}, power-up reset with clk {phase}: "
-                  f"{unknown} unknown outputs after {resets} resets, {missed} states not reached")
-            unknown_outputs += unknown
-            missed_states += missed
+        for mode, mode_args in (("20 MHz", ()), ("40 MHz", ("+fast",))):
+            for phase, phase_args in (("low", ()), ("high", ("+reset_in_high_phase",))):
+                name = f"{step}_{'fast' if mode_args else 'slow'}_{phase}"
+                log = simulate(name, folder, image, mode_args + phase_args)
+                unknown, resets, missed = parse_reset(log)
+                print(f"reset test on the {design}, {mode}, power-up reset with clk {phase}: "
+                      f"{unknown} unknown outputs after {resets} resets, {missed} states not reached")
+                unknown_outputs += unknown
+                missed_states += missed
     return unknown_outputs, missed_states
 
 

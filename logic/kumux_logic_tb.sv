@@ -5,12 +5,19 @@
 module kumux_logic_tb;
 
     parameter int WAKE_CYCLES = 12;
+    parameter int WAKE_CYCLES_FAST = 24;
+
+    // with FAST set, the clock runs at 40 MHz and fast is high, except in the frames that
+    // change it while asleep or in reset
+    parameter bit FAST = 1'b0;
 
     // with WAKE_ONLY set, only the frames and resets that the wake count bears on are run
     parameter bit WAKE_ONLY = 1'b0;
 
-    localparam real PERIOD = 50.0;
-    localparam real ADC_DELAY = 35.0;
+    // the ADC samples at 70 % of the slot in both modes
+    localparam real PERIOD = FAST ? 25.0 : 50.0;
+    localparam real ADC_DELAY = 0.7 * PERIOD;
+    localparam int PERIOD_PS = $rtoi(PERIOD * 1000.0);
     localparam int PATTERNS = 3;
     localparam int MAX_READS = 4096;
 
@@ -21,9 +28,10 @@ module kumux_logic_tb;
     // after the output has settled, and keeps out_sig and out_ref. A slot's expected level is
     // the difference of the two at its channel's and the reference's input levels, since the
     // model gives every channel the same curves. The band is 2 mV because the differential
-    // output must lie within 2 mV of its final value 35 ns after a select edge (the settling
-    // row). The bench checks that the static levels of any two input levels lie more than two
-    // bands apart, so a read of the wrong channel fails.
+    // output must lie within 2 mV of its final value when the ADC samples, 35 ns after a
+    // select edge at 20 MHz and 17.5 ns at 40 MHz (the settling rows). The bench checks that
+    // the static levels of any two input levels lie more than two bands apart, so a read of
+    // the wrong channel fails.
     localparam real BAND = 2.0e-3;
     localparam real STATIC_HOLD = 200.0;
     localparam real STATIC_DRIFT = 0.1e-3;
@@ -33,6 +41,7 @@ module kumux_logic_tb;
     logic        rst_n = 1'b1;
     logic        trig = 1'b0;
     logic        sleep = 1'b1;
+    logic        fast = FAST;
     logic        smp;
     logic [15:0] sel;
     logic        sel_ref;
@@ -41,11 +50,15 @@ module kumux_logic_tb;
     logic        busy;
     logic        token_out;
 
-    kumux_sequencer #(.WAKE_CYCLES(WAKE_CYCLES)) sequencer (
+    kumux_sequencer #(
+        .WAKE_CYCLES     (WAKE_CYCLES),
+        .WAKE_CYCLES_FAST(WAKE_CYCLES_FAST)
+    ) sequencer (
         .clk      (clk),
         .rst_n    (rst_n),
         .trig     (trig),
         .sleep    (sleep),
+        .fast     (fast),
         .smp      (smp),
         .sel      (sel),
         .sel_ref  (sel_ref),
@@ -83,7 +96,7 @@ module kumux_logic_tb;
         .in12(level[12]), .in13(level[13]), .in14(level[14]), .in15(level[15]),
         .in_ref(level[16]),
         .smp(model_smp), .sel(model_sel), .sel_ref(model_sel_ref), .wake(model_wake),
-        .out_sig(out_sig), .out_ref(out_ref)
+        .fast(fast), .out_sig(out_sig), .out_ref(out_ref)
     );
 
     // input levels
@@ -174,7 +187,7 @@ module kumux_logic_tb;
     wire [21:0] outputs = {smp, sel, sel_ref, wake, valid, busy, token_out};
 
     always @(outputs) begin
-        if (checking_edges && $rtoi($realtime * 1000.0) % 50000 != 25000)
+        if (checking_edges && $rtoi($realtime * 1000.0) % PERIOD_PS != PERIOD_PS / 2)
             fail($sformatf("outputs changed between clock edges to %b", outputs));
     end
 
@@ -184,10 +197,15 @@ module kumux_logic_tb;
     always @(posedge sequencer.gated_clk) gated_edges++;
 
     // clock steps
-    // inputs change on the falling edge, outputs are read 10 ns after the rising edge
+    // inputs change on the falling edge, outputs are read a fifth of a period after the
+    // rising edge, and resets come a tenth or 0.4 of a period after that read
+    localparam real READ_DELAY = 0.2 * PERIOD;
+    localparam real CLOCK_HIGH = 0.1 * PERIOD;
+    localparam real CLOCK_LOW = 0.4 * PERIOD;
+
     task automatic next_edge();
         @(posedge clk);
-        #10;
+        #(READ_DELAY);
     endtask
 
     // slot reads, judged once the static levels are known
@@ -205,7 +223,7 @@ module kumux_logic_tb;
         int channel;
         pattern = request_pattern;
         channel = request_channel;
-        #(ADC_DELAY - 10.0);
+        #(ADC_DELAY - READ_DELAY);
         if (reads < MAX_READS) begin
             read_value[reads] = out_sig - out_ref;
             read_pattern[reads] = pattern;
@@ -220,9 +238,14 @@ module kumux_logic_tb;
     // busy_triggers, and every one up to stop must be ignored. With chain set, the next frame's
     // trigger is captured at stop + 1 and the task returns there, so the next frame is run with
     // captured set. With stop_at set, the task returns at that edge, without slot reads, so
-    // that a reset can follow.
+    // that a reset can follow. With judged clear, the slots are not read, for frames whose
+    // fast level does not match the clock.
+    function automatic int lead_cycles();
+        return fast ? WAKE_CYCLES_FAST : WAKE_CYCLES;
+    endfunction
+
     function automatic int frame_stop(bit asleep);
-        return (asleep ? 1 + WAKE_CYCLES : 3) + 16;
+        return (asleep ? 1 + lead_cycles() : 3) + 16;
     endfunction
 
     function automatic string frame_kind(bit asleep);
@@ -233,7 +256,7 @@ module kumux_logic_tb;
     task automatic run_frame(int pattern, bit asleep, bit sleep_at_end,
                              logic [63:0] busy_triggers = '0, int sleep_edge = 0,
                              bit captured = 1'b0, bit chain = 1'b0, int next_pattern = 0,
-                             int stop_at = -1);
+                             int stop_at = -1, bit judged = 1'b1);
         int start;
         int stop;
         int last;
@@ -241,7 +264,7 @@ module kumux_logic_tb;
         logic want_wake;
         string what;
 
-        start = asleep ? 1 + WAKE_CYCLES : 3;
+        start = asleep ? 1 + lead_cycles() : 3;
         stop = frame_stop(asleep);
         last = stop_at >= 0 ? stop_at : chain ? stop + 1 : stop + 2;
 
@@ -278,7 +301,7 @@ module kumux_logic_tb;
 
             if (n == stop) gated_edges = 0;
 
-            if (stop_at < 0 && n >= start && n < stop) begin
+            if (stop_at < 0 && judged && n >= start && n < stop) begin
                 request_pattern = pattern;
                 request_channel = n - start;
                 -> read_request;
@@ -354,8 +377,8 @@ module kumux_logic_tb;
     endtask
 
     // reset from wherever the sequencer is, delay ns after the last edge check
-    // every output clears at once
-    task automatic reset_here(string what, real delay, bit sleep_level = 1'b1);
+    // every output clears at once, and fast takes fast_level in reset unless it is negative
+    task automatic reset_here(string what, real delay, bit sleep_level = 1'b1, int fast_level = -1);
         checking_edges = 1'b0;
         #(delay);
         rst_n = 1'b0;
@@ -369,6 +392,7 @@ module kumux_logic_tb;
         expect_bit({what, ", in reset: wake"}, wake, 1'b0);
         @(negedge clk);
         sleep = sleep_level;
+        if (fast_level >= 0) fast = fast_level[0];
         repeat (3) begin
             next_edge();
             expect_idle({what, ", in reset"}, 1'b0);
@@ -467,10 +491,11 @@ module kumux_logic_tb;
     endtask
 
     initial begin
-        $display("logic bench, WAKE_CYCLES = %0d", WAKE_CYCLES);
+        $display("logic bench, %0d MHz clock, fast %b, WAKE_CYCLES = %0d, WAKE_CYCLES_FAST = %0d",
+                 $rtoi(1000.0 / PERIOD), fast, WAKE_CYCLES, WAKE_CYCLES_FAST);
         checks++;
-        if (frame_stop(1'b1) + 2 > 63)
-            fail($sformatf("a frame of %0d edges does not fit the trigger masks", frame_stop(1'b1) + 2));
+        if (WAKE_CYCLES + 19 > 63 || WAKE_CYCLES_FAST + 19 > 63)
+            fail("a frame of more than 63 edges does not fit the trigger masks");
         calibrate();
         apply_pattern(0);
 
@@ -528,7 +553,7 @@ module kumux_logic_tb;
         end
 
         // triggers in the wake count and in slot 15 of a wake frame
-        run_frame(0, 1'b1, 1'b1, .busy_triggers((64'b1 << 4) | (64'b1 << (WAKE_CYCLES + 16))));
+        run_frame(0, 1'b1, 1'b1, .busy_triggers((64'b1 << 4) | (64'b1 << (lead_cycles() + 16))));
         stay_asleep("asleep after triggers while busy", 4);
 
         // a trigger at every edge of a frame, asleep frames, then alternating with awake frames
@@ -539,29 +564,49 @@ module kumux_logic_tb;
 
         // reset in every state
         run_frame(1, 1'b1, 1'b0, .stop_at(4));
-        reset_here("wake count", 20.0, 1'b0);
-        run_frame(0, 1'b1, 1'b1, .stop_at(WAKE_CYCLES + 16));
+        reset_here("wake count", CLOCK_LOW, 1'b0);
+        run_frame(0, 1'b1, 1'b1, .stop_at(lead_cycles() + 16));
         reset_here("slot 15 of a wake frame", 0.0);
 
         if (!WAKE_ONLY) begin
             sleep = 1'b0;
             run_frame(1, 1'b1, 1'b0);
-            reset_here("idle awake", 5.0, 1'b0);
+            reset_here("idle awake", CLOCK_HIGH, 1'b0);
             run_frame(2, 1'b1, 1'b0);
             run_frame(0, 1'b0, 1'b0, .stop_at(2));
             reset_here("lead-in awake", 0.0, 1'b0);
             run_frame(1, 1'b1, 1'b0);
             run_frame(2, 1'b0, 1'b0, .stop_at(10));
-            reset_here("slot 7 awake", 20.0, 1'b0);
+            reset_here("slot 7 awake", CLOCK_LOW, 1'b0);
 
             run_frame(0, 1'b1, 1'b1, .stop_at(0));
             reset_here("trigger captured asleep", 0.0);
             run_frame(0, 1'b1, 1'b1, .stop_at(0));
-            reset_here("trigger captured asleep, clk low", 20.0);
+            reset_here("trigger captured asleep, clk low", CLOCK_LOW);
             run_frame(0, 1'b1, 1'b0, .stop_at(1));
             reset_here("hold edge asleep", 0.0, 1'b0);
             stay_asleep("asleep", 2);
-            reset_here("idle asleep", 20.0);
+            reset_here("idle asleep", CLOCK_LOW);
+        end
+
+        // fast changed while asleep and in reset, each wake counting the new level's lead-in
+        if (FAST) begin
+            @(negedge clk);
+            fast = 1'b0;
+            stay_asleep("fast fell while asleep", 2);
+            run_frame(0, 1'b1, 1'b1, .judged(1'b0));
+            stay_asleep("asleep after a frame with fast low", 2);
+            @(negedge clk);
+            fast = 1'b1;
+            stay_asleep("fast rose while asleep", 2);
+            run_frame(1, 1'b1, 1'b1);
+            stay_asleep("asleep after fast rose", 2);
+
+            reset_here("fast falls in reset", CLOCK_HIGH, 1'b1, 0);
+            run_frame(2, 1'b1, 1'b0, .judged(1'b0));
+            run_frame(0, 1'b0, 1'b1, .judged(1'b0));
+            stay_asleep("asleep after frames with fast low", 2);
+            reset_here("fast rises in reset", CLOCK_LOW, 1'b1, 1);
         end
         run_frame(2, 1'b1, 1'b1);
 

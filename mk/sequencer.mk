@@ -9,7 +9,7 @@ SEQ_RTL     := rtl/kumux_sequencer.sv
 SEQ_FLOW    := build/flow
 SEQ_FINAL   := $(SEQ_FLOW)/orfs/results/sky130hd/kumux_sequencer/base/6_final.v
 SEQ_FLOW_IN := flow/config.mk flow/kumux_sequencer.sdc flow/pdn_connect.tcl flow/pre_cts.tcl \
-               flow/post_cts.tcl flow/run_flow.py
+               flow/post_cts.tcl flow/run_flow.py flow/output_timing.tcl
 
 .PHONY: sequencer sequencer-test sequencer-clean
 

@@ -52,19 +52,28 @@ def listed_def(skip=()):
            f"    - VSS ( PIN VSS ) {vss} + USE GROUND ;\nEND SPECIALNETS\n"
 
 
+REPORT_LOG = """read_liberty -corner slow /kit/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner fast /kit/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_db results/6_1_fill.odb
+"""
+
+
 def fake_run(tmp_path, netlist=None, sdc=None, report=None, final=None, routing=None, layout=None):
     stage = run_flow.STAGE
     files = {
         f"results/{stage}/6_final.def": layout if layout is not None else WILDCARD_DEF,
         f"results/{stage}/6_final.v": netlist if netlist is not None else kept_netlist(),
         f"results/{stage}/6_final.sdc": sdc if sdc is not None
-        else "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n",
+        else "create_clock -name clk -period 25.0000 [get_ports {clk}]\n"
+             "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n",
         f"reports/{stage}/6_finish.rpt": report if report is not None
         else "Corner: slow\nworst slack max 1.65\nCorner: fast\n",
         f"logs/{stage}/6_report.json": json.dumps(final if final is not None else {
             "finish__timing__setup__ws": 1.65187, "finish__timing__hold__ws": 0.126893}),
         f"logs/{stage}/5_2_route.json": json.dumps(routing if routing is not None else {
             "detailedroute__route__drc_errors": 0}),
+        f"results/{stage}/6_final.spef": "*SPEF \"IEEE 1481-1998\"\n",
+        f"logs/{stage}/6_report.log": REPORT_LOG,
     }
     for name, text in files.items():
         path = tmp_path / name
@@ -103,7 +112,63 @@ def test_unpowered_cell_reported():
 
 
 def test_figures_read(tmp_path):
-    assert run_flow.read_results(fake_run(tmp_path)) == (1.65187, 0.126893, 0, [], ["clock_gate"])
+    assert run_flow.read_results(fake_run(tmp_path)) == {
+        "setup": 1.65187, "hold": 0.126893, "violations": 0, "on_clock": [], "sinks": ["clock_gate"],
+        "period": 25.0}
+
+
+def test_constraints_without_clock_fail(tmp_path):
+    with pytest.raises(run_flow.FlowError, match="no clock"):
+        run_flow.read_results(fake_run(tmp_path, sdc="set_timing_derate -early 0.9500\n"
+                                                       "set_timing_derate -late 1.0500\n"))
+
+
+def test_flow_liberty_read():
+    assert [corner for corner, _ in run_flow.flow_liberty(REPORT_LOG)] == ["slow", "fast"]
+    with pytest.raises(run_flow.FlowError, match="corner fast"):
+        run_flow.flow_liberty(REPORT_LOG.splitlines()[0])
+
+
+def output_timing_log(skip=(), late=2.8, early=0.6, setup=1.65187, hold=0.126893):
+    lines = [f"worst max slow _191_/Q wake_reg wake {setup}",
+             "worst min slow _198_/Q reset_sync_n _192_/RESET_B 0.38",
+             "worst max fast _191_/Q wake_reg wake 3.9",
+             f"worst min fast _198_/Q reset_sync_n trigger_latch/RESET_B {hold}"]
+    for check in ("max", "min"):
+        for corner in ("slow", "fast"):
+            for number, port in enumerate(run_flow.ANALOGUE_OUTPUTS):
+                if (check, corner, port) in skip:
+                    continue
+                arrival = (late if check == "max" else early) + (0.01 * number if check == "min" else 0)
+                lines.append(f"output {check} {corner} {port} {arrival} _1{number:02d}_/Q")
+    lines.append("end of output timing")
+    return "\n".join(lines) + "\n"
+
+
+def test_output_timing_read():
+    worst, outputs = run_flow.parse_output_timing(output_timing_log())
+    assert worst[("max", "slow")] == {"start": "_191_/Q", "net": "wake_reg", "end": "wake", "slack": 1.65187}
+    assert outputs[("min", "fast", "smp")]["arrival"] == 0.6
+    assert run_flow.timing_summary(worst, outputs, 1.65187, 0.126893) == ("smp", "smp")
+
+
+@pytest.mark.parametrize("text", [
+    output_timing_log().replace("end of output timing\n", ""),
+    output_timing_log(skip=[("max", "slow", "sel[7]")]),
+    output_timing_log().replace("output min fast wake 0.78 _118_/Q", "output min fast wake none"),
+    output_timing_log().replace("worst min fast _198_/Q reset_sync_n trigger_latch/RESET_B 0.126893",
+                                "worst min fast none"),
+    output_timing_log().replace("wake_reg wake 1.65187", "wake 1.65187"),
+])
+def test_incomplete_output_timing_fails(text):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.parse_output_timing(text)
+
+
+def test_rerun_must_agree_with_the_flow():
+    worst, outputs = run_flow.parse_output_timing(output_timing_log(setup=1.7))
+    with pytest.raises(run_flow.FlowError, match="worst max slack"):
+        run_flow.timing_summary(worst, outputs, 1.65187, 0.126893)
 
 
 def test_free_clock_without_cells():

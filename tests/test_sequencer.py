@@ -19,7 +19,7 @@ ROUTED = ROOT / "build/sequencer/kumux_sequencer_routed.v"
 SPICE = ROOT / "build/sequencer/kumux_sequencer.spice"
 
 PORTS = (
-    ["clk", "rst_n", "trig", "sleep", "smp"]
+    ["clk", "rst_n", "trig", "sleep", "fast", "smp"]
     + [f"sel{k}" for k in range(16)]
     + ["sel_ref", "wake", "valid", "busy", "token_out", "vddd", "vss"]
 )
@@ -67,14 +67,17 @@ def run_bench(tmp_path, sources, defines=(), parameters=()):
     return log
 
 
-@pytest.mark.parametrize("wake_cycles", [12, 5])
-def test_rtl_bench(tmp_path, wake_cycles):
-    run_bench(tmp_path, [RTL], parameters=[f"WAKE={wake_cycles}"])
+@pytest.mark.parametrize("fast,wake_cycles,wake_cycles_fast",
+                         [(0, 12, 24), (0, 5, 24), (1, 12, 24), (1, 12, 5)])
+def test_rtl_bench(tmp_path, fast, wake_cycles, wake_cycles_fast):
+    run_bench(tmp_path, [RTL],
+              parameters=[f"FAST={fast}", f"WAKE={wake_cycles}", f"WAKE_FAST={wake_cycles_fast}"])
 
 
+@pytest.mark.parametrize("fast", [0, 1], ids=["20MHz", "40MHz"])
 @pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["synthesised", "routed"])
-def test_netlist_bench(tmp_path, built, netlist):
-    run_bench(tmp_path, [netlist], defines=["NETLIST"])
+def test_netlist_bench(tmp_path, built, netlist, fast):
+    run_bench(tmp_path, [netlist], defines=["NETLIST"], parameters=[f"FAST={fast}"])
 
 
 def read_subckts(path):
@@ -146,7 +149,7 @@ def test_spice_pin_order(built):
     assert set(ports_in_verilog) <= {fields[0] for fields in instances}
     for port in ["smp", "sel_ref", "wake", "valid", "busy", "token_out"] + [f"sel{k}" for k in range(16)]:
         assert port in drivers, f"output {port} has no driver"
-    for port in ["clk", "rst_n", "trig", "sleep", "vddd", "vss"]:
+    for port in ["clk", "rst_n", "trig", "sleep", "fast", "vddd", "vss"]:
         assert port not in drivers, f"input {port} is driven by {drivers[port]}"
 
 

@@ -3,12 +3,17 @@
 module sequencer_tb;
 
     parameter int WAKE = 12;
-    localparam real PERIOD = 50.0;
+    parameter int WAKE_FAST = 24;
+
+    // with FAST set, the clock runs at 40 MHz with fast high
+    parameter bit FAST = 1'b0;
+    localparam real PERIOD = FAST ? 25.0 : 50.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        trig = 1'b0;
     logic        sleep = 1'b1;
+    logic        fast = FAST;
     logic        smp;
     logic [15:0] sel;
     logic        sel_ref;
@@ -17,16 +22,17 @@ module sequencer_tb;
     logic        busy;
     logic        token_out;
 
-    // the synthesised netlist has its parameter fixed at the default
+    // the synthesised netlist has its parameters fixed at the defaults
 `ifdef NETLIST
     kumux_sequencer dut (
 `else
-    kumux_sequencer #(.WAKE_CYCLES(WAKE)) dut (
+    kumux_sequencer #(.WAKE_CYCLES(WAKE), .WAKE_CYCLES_FAST(WAKE_FAST)) dut (
 `endif
         .clk      (clk),
         .rst_n    (rst_n),
         .trig     (trig),
         .sleep    (sleep),
+        .fast     (fast),
         .smp      (smp),
         .sel      (sel),
         .sel_ref  (sel_ref),
@@ -119,7 +125,7 @@ module sequencer_tb;
         logic [15:0] want_sel;
 
         select_start = 2;
-        start = asleep ? 1 + WAKE : 3;
+        start = asleep ? 1 + (fast ? WAKE_FAST : WAKE) : 3;
         stop  = start + 16;
         last  = chain ? stop + 1 : stop + 2;
 
@@ -171,17 +177,20 @@ module sequencer_tb;
         expect_idle(1'b0);
     endtask
 
-    task automatic reset_dut(bit sleep_level);
+    // fast takes fast_level in reset unless it is negative
+    task automatic reset_dut(bit sleep_level, int fast_level = -1);
         checking_x = 1'b0;
         sleep = sleep_level;
         @(negedge clk);
         rst_n = 1'b0;
+        if (fast_level >= 0) fast = fast_level[0];
         #1 checking_x = 1'b1;
         release_reset();
     endtask
 
     initial begin
-        $display("sequencer bench, WAKE_CYCLES = %0d", WAKE);
+        $display("sequencer bench, fast %b, WAKE_CYCLES = %0d, WAKE_CYCLES_FAST = %0d", fast, WAKE,
+                 WAKE_FAST);
 
         // x-initialised flops, reset right after time zero
         #0.5 rst_n = 1'b0;
@@ -190,14 +199,14 @@ module sequencer_tb;
         close_test("reset with sleep high");
 
         check_frame(1'b1, 1'b1);
-        close_test("asleep trigger wakes, counts WAKE_CYCLES and sleeps again");
+        close_test("asleep trigger wakes, counts the lead-in of its fast level and sleeps again");
 
         sleep = 1'b0;
         expect_asleep(20);
         close_test("low sleep alone never wakes, gated clock stopped");
 
         check_frame(1'b1, 1'b0);
-        close_test("trigger with sleep low while asleep still counts WAKE_CYCLES");
+        close_test("trigger with sleep low while asleep still counts the wake lead-in");
 
         check_frame(1'b0, 1'b0);
         close_test("awake trigger has a two-clock lead-in");
@@ -217,7 +226,7 @@ module sequencer_tb;
         close_test("reset with sleep low");
 
         check_frame(1'b1, 1'b0);
-        close_test("first trigger after reset with sleep low wakes with WAKE_CYCLES");
+        close_test("first trigger after reset with sleep low wakes with the full lead-in");
 
         // reset in the middle of a frame
         @(negedge clk);
@@ -251,6 +260,15 @@ module sequencer_tb;
         check_frame(1'b0, 1'b1, .captured(1'b1));
         expect_asleep(4);
         close_test("trigger held over the end edge of an awake frame counts one edge later");
+
+        // fast changed while asleep, then back in reset
+        fast = !FAST;
+        check_frame(1'b1, 1'b1);
+        close_test("fast changed while asleep sets the next wake's lead-in");
+
+        reset_dut(1'b1, FAST);
+        check_frame(1'b1, 1'b1);
+        close_test("fast changed in reset sets the next wake's lead-in");
 
         checking_x = 1'b0;
         expect_bit("no unknown output", unknown == 0, 1'b1);

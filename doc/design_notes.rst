@@ -210,7 +210,8 @@ Fast pin left open in the logic benches
 Kit-cell entries out of date after the 25 ns flow
    At a 25 ns clock the flow's clock tree chose other clock-load cells, and
    its final netlist holds a clkbuf_1 and no clkinv_2 (168 cells against
-   169 at 50 ns). The [[cell]] entries that scripts/kit_cells.py types into
+   169 at 50 ns, make sequencer at commit 58af217 and at commit 2c7e0c8).
+   The [[cell]] entries that scripts/kit_cells.py types into
    signoff/kumux.toml then no longer matched the routed sequencer, and
    tests/test_kit_cells.py failed. The entries are renewed with ``python3
    scripts/kit_cells.py --write`` after make sequencer, and until then

@@ -335,7 +335,7 @@ sixteen input levels, and gives out_sig and out_ref. The hold adds a pedestal
 that is a straight line in the input level, the follower with its bus load
 and the buffer are each a fifth-order static curve, the buffer slews at its
 fitted rates and then settles as a damped pole pair, and the outputs are valid
-a fitted wake time after wake rises. ``python3 -m model.fit`` fits every
+a fitted wake time after wake rises. ``python3 -m model.characterise`` fits every
 parameter at a corner from short block simulations (DC sweeps of a channel
 with its bus load and of the core, a hold run, a large and a small step of the
 core alone, and a start-up), so no fitted numbers are stored.

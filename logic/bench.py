@@ -69,7 +69,7 @@ def fit_model(folder):
     if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":
         raise BenchError(f"the model is fitted at tt, not at {os.environ['SIGNOFF_CORNER']}")
     out = folder / "model"
-    run("fit", [sys.executable, "-m", "model.fit", str(out)], folder)
+    run("fit", [sys.executable, "-m", "model.characterise", str(out)], folder)
     params = out / PARAMS
     if not params.is_file() or "`define KUMUX_MODEL_PARAMS" not in params.read_text():
         raise BenchError(f"the model fit wrote no KUMUX_MODEL_PARAMS in {params}")

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from model import fit, fitting, spice
+from model import characterise, fitting, spice
 
 
 def main():
@@ -12,14 +12,14 @@ def main():
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        follower, checks = fit.follower_curve(folder)
+        follower, checks = characterise.follower_curve(folder)
     except (spice.SimulationError, fitting.FitError) as error:
         print(f"follower fit failed: {error}", file=sys.stderr)
         return 1
 
     # the fitted curve is a polynomial in the level less FOLLOWER_CENTER
     print(f"gain = {follower[1]:.6g}")
-    print(f"level_shift_v = {fit.FOLLOWER_CENTER - follower[0]:.6g}")
+    print(f"level_shift_v = {characterise.FOLLOWER_CENTER - follower[0]:.6g}")
     print(f"residual_uv = {checks['follower_residual_uv']:.4g}")
     return 0
 

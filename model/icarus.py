@@ -40,10 +40,12 @@ def frame_line(slot_ns, count, reference, levels):
     return " ".join([f"{slot_ns:g}", str(count), f"{reference:.9g}"] + [f"{v:.9g}" for v in levels])
 
 
-def run(program, folder, name, frames, waveform=False, dump_ns=0.05, logic_high=1.8):
+def run(program, folder, name, frames, waveform=False, dump_ns=0.05, logic_high=1.8, fast=False):
     """Read the frames; returns the samples (frame, slot, read, settled) and the waveform or None.
 
-    frames holds (slot length in ns, slot count, in_ref, sixteen input levels).
+    frames holds (slot length in ns, slot count, in_ref, sixteen input levels). With fast the
+    model runs in the 40 MHz mode, its hold and lead-in a 25 ns clock apart and each read
+    17.5 ns into its slot.
     """
     folder = Path(folder)
     stimulus = folder / f"{name}_stimulus.txt"
@@ -53,6 +55,8 @@ def run(program, folder, name, frames, waveform=False, dump_ns=0.05, logic_high=
     for stale in (samples, trace):
         stale.unlink(missing_ok=True)
     command = ["vvp", "-n", str(program), f"+stimulus={stimulus}", f"+samples={samples}"]
+    if fast:
+        command.append("+fast")
     if waveform:
         command += [f"+waveform={trace}", f"+dump_ns={dump_ns}"]
     result = _run(command)

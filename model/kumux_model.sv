@@ -37,6 +37,19 @@ module kumux_model #(
     // outputs settled this long after wake rises, ns
     parameter real WAKE_TIME = 114.453,
 
+    // the buffer with fast high, one Miller unit of each pair switched out
+    parameter real BUFFER_C0_FAST = 0.501279,
+    parameter real BUFFER_C1_FAST = 0.990406,
+    parameter real BUFFER_C2_FAST = 0.00225405,
+    parameter real BUFFER_C3_FAST = -0.00532743,
+    parameter real BUFFER_C4_FAST = 0.015997,
+    parameter real BUFFER_C5_FAST = -0.047347,
+    parameter real SLEW_RISE_FAST = 0.0380518,
+    parameter real SLEW_FALL_FAST = 0.0535309,
+    parameter real POLE_FREQUENCY_FAST = 0.725743,
+    parameter real DAMPING_FAST = 1.06103,
+    parameter real WAKE_TIME_FAST = 114.453,
+
     // output update interval, ns
     parameter real STEP = 0.02
 ) (
@@ -62,8 +75,8 @@ module kumux_model #(
     bit settled = 0;
     realtime wake_start;
 
-    // exact transition of (error, rate of change) of the pole pair over one step
-    real phi_ee, phi_eu, phi_ue, phi_uu;
+    // exact transition of (error, rate of change) of the pole pair over one step, by mode
+    real phi_ee [0:1], phi_eu [0:1], phi_ue [0:1], phi_uu [0:1];
 
     function automatic real input_level(input int channel);
         case (channel)
@@ -99,9 +112,17 @@ module kumux_model #(
             + x * (FOLLOWER_C4 + x * FOLLOWER_C5))));
     endfunction
 
+    // fast is static, changed only in reset or asleep; an unknown fast counts as low
+    function automatic int mode();
+        return fast === 1'b1 ? 1 : 0;
+    endfunction
+
     function automatic real buffer(input real bus);
         real x;
         x = clip(bus, BUFFER_LOW, BUFFER_HIGH) - BUFFER_CENTER;
+        if (mode())
+            return BUFFER_C0_FAST + x * (BUFFER_C1_FAST + x * (BUFFER_C2_FAST + x * (BUFFER_C3_FAST
+                + x * (BUFFER_C4_FAST + x * BUFFER_C5_FAST))));
         return BUFFER_C0 + x * (BUFFER_C1 + x * (BUFFER_C2 + x * (BUFFER_C3
             + x * (BUFFER_C4 + x * BUFFER_C5))));
     endfunction
@@ -134,12 +155,16 @@ module kumux_model #(
 
     // the pole pair, or the slew rate where the pair would move faster
     task automatic advance(inout real level, inout real velocity, input real target);
-        real error, next_error, next_velocity;
+        real error, next_error, next_velocity, rise, fall;
+        int m;
+        m = mode();
+        rise = m ? SLEW_RISE_FAST : SLEW_RISE;
+        fall = m ? SLEW_FALL_FAST : SLEW_FALL;
         error = level - target;
-        next_error = phi_ee * error + phi_eu * velocity;
-        next_velocity = phi_ue * error + phi_uu * velocity;
-        if (next_velocity > SLEW_RISE || next_velocity < -SLEW_FALL) begin
-            velocity = clip(next_velocity, -SLEW_FALL, SLEW_RISE);
+        next_error = phi_ee[m] * error + phi_eu[m] * velocity;
+        next_velocity = phi_ue[m] * error + phi_uu[m] * velocity;
+        if (next_velocity > rise || next_velocity < -fall) begin
+            velocity = clip(next_velocity, -fall, rise);
             level = level + velocity * STEP;
         end else begin
             velocity = next_velocity;
@@ -177,33 +202,38 @@ module kumux_model #(
             capture();
 
     // static targets
-    always @(tracking, sel, sel_ref, wake, in0, in1, in2, in3, in4, in5, in6, in7, in8, in9,
+    always @(tracking, sel, sel_ref, wake, fast, in0, in1, in2, in3, in4, in5, in6, in7, in8, in9,
              in10, in11, in12, in13, in14, in15, in_ref) begin
         target_sig = buffer(bus_sig());
         target_ref = buffer(bus_ref());
         ->retarget;
     end
 
-    initial begin
+    task automatic transition(input int m, input real frequency, input real damping);
         real decay, alpha, beta, even, odd;
-        alpha = DAMPING * POLE_FREQUENCY;
+        alpha = damping * frequency;
         decay = $exp(-alpha * STEP);
-        if (DAMPING < 1.0) begin
-            beta = POLE_FREQUENCY * $sqrt(1.0 - DAMPING * DAMPING);
+        if (damping < 1.0) begin
+            beta = frequency * $sqrt(1.0 - damping * damping);
             even = $cos(beta * STEP);
             odd = $sin(beta * STEP) / beta;
-        end else if (DAMPING > 1.0) begin
-            beta = POLE_FREQUENCY * $sqrt(DAMPING * DAMPING - 1.0);
+        end else if (damping > 1.0) begin
+            beta = frequency * $sqrt(damping * damping - 1.0);
             even = ($exp(beta * STEP) + $exp(-beta * STEP)) / 2.0;
             odd = ($exp(beta * STEP) - $exp(-beta * STEP)) / (2.0 * beta);
         end else begin
             even = 1.0;
             odd = STEP;
         end
-        phi_ee = decay * (even + alpha * odd);
-        phi_eu = decay * odd;
-        phi_ue = -decay * POLE_FREQUENCY * POLE_FREQUENCY * odd;
-        phi_uu = decay * (even - alpha * odd);
+        phi_ee[m] = decay * (even + alpha * odd);
+        phi_eu[m] = decay * odd;
+        phi_ue[m] = -decay * frequency * frequency * odd;
+        phi_uu[m] = decay * (even - alpha * odd);
+    endtask
+
+    initial begin
+        transition(0, POLE_FREQUENCY, DAMPING);
+        transition(1, POLE_FREQUENCY_FAST, DAMPING_FAST);
 
         out_sig = 0.0;
         out_ref = 0.0;
@@ -223,8 +253,8 @@ module kumux_model #(
                 wake_start = $realtime;
             awake = wake === 1'b1;
 
-            // outputs read 0 V while asleep and until WAKE_TIME has passed, then start settled
-            if (!awake || $realtime - wake_start < WAKE_TIME) begin
+            // outputs read 0 V while asleep and until the wake time has passed, then start settled
+            if (!awake || $realtime - wake_start < (mode() ? WAKE_TIME_FAST : WAKE_TIME)) begin
                 settled = 0;
                 out_sig = 0.0;
                 out_ref = 0.0;

@@ -2,8 +2,6 @@
 
 module kumux_model_tb;
 
-    localparam real CLOCK = 50.0;
-    localparam real SAMPLE_DELAY = 35.0;
     localparam real TRACK = 100.0;
     localparam real OVERLAP = 0.5;
 
@@ -17,6 +15,7 @@ module kumux_model_tb;
     logic [15:0] sel = '0;
     logic sel_ref = 1'b0;
     logic wake = 1'b1;
+    logic fast = 1'b0;
     logic valid = 1'b0;
     real out_sig, out_ref;
 
@@ -24,12 +23,16 @@ module kumux_model_tb;
         .in0(in0), .in1(in1), .in2(in2), .in3(in3), .in4(in4), .in5(in5), .in6(in6), .in7(in7),
         .in8(in8), .in9(in9), .in10(in10), .in11(in11), .in12(in12), .in13(in13), .in14(in14),
         .in15(in15), .in_ref(in_ref), .smp(smp), .sel(sel), .sel_ref(sel_ref), .wake(wake),
-        .out_sig(out_sig), .out_ref(out_ref));
+        .fast(fast), .out_sig(out_sig), .out_ref(out_ref));
 
     string stimulus_name, samples_name, waveform_name;
     int stimulus, samples, waveform;
     real dump_step = 0.05;
     real start = 1000.0;
+
+    // readout clock and ADC sample delay, 20 MHz unless +fast
+    real clock = 50.0;
+    real sample_delay = 35.0;
 
     task automatic set_input(input int channel, input real level);
         case (channel)
@@ -63,21 +66,21 @@ module kumux_model_tb;
     // sequencer timing: hold, selects one clock later, a lead-in clock, then a select a slot
     task automatic read_frame(input int frame, input real slot_length, input int count);
         smp = 1'b0;
-        #(CLOCK);
+        #(clock);
         sel_ref = 1'b1;
         sel[0] = 1'b1;
-        #(CLOCK);
+        #(clock);
         valid = 1'b1;
-        #(SAMPLE_DELAY);
+        #(sample_delay);
         sample(frame, 0);
-        #(slot_length - SAMPLE_DELAY);
+        #(slot_length - sample_delay);
         for (int k = 1; k < count; k++) begin
             sel[k] = 1'b1;
             #(OVERLAP);
             sel[k - 1] = 1'b0;
-            #(SAMPLE_DELAY - OVERLAP);
+            #(sample_delay - OVERLAP);
             sample(frame, k);
-            #(slot_length - SAMPLE_DELAY);
+            #(slot_length - sample_delay);
         end
         sel = '0;
         sel_ref = 1'b0;
@@ -102,6 +105,11 @@ module kumux_model_tb;
         waveform = $value$plusargs("waveform=%s", waveform_name) ? $fopen(waveform_name, "w") : 0;
         void'($value$plusargs("dump_ns=%f", dump_step));
         void'($value$plusargs("start_ns=%f", start));
+        if ($test$plusargs("fast")) begin
+            fast = 1'b1;
+            clock = 25.0;
+            sample_delay = 17.5;
+        end
 
         for (int k = 0; k < 17; k++)
             set_input(k, 0.9);

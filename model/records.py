@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waveform
-from model import fit, icarus
+from model import characterise, icarus
 
 SLOTS = icarus.SLOTS
 SLOT_NS = 50
@@ -15,7 +15,7 @@ REFERENCE = 0.9
 
 
 def parameter_file(run):
-    path = Path(run) / "fit" / fit.PARAMETER_FILE
+    path = Path(run) / "fit" / characterise.PARAMETER_FILE
     if not path.is_file():
         raise icarus.ModelRunError(f"no fitted parameters in {path}")
     return path

@@ -1,7 +1,11 @@
+import json
+import re
+import shutil
+
 import numpy as np
 import pytest
 
-from model import dynamics, fit, fitting, spice
+from model import characterise, dynamics, fitting, icarus, spice
 
 
 def ascii_raw(path, names, columns, plotname="Transient Analysis"):
@@ -142,5 +146,68 @@ def test_short_transient_fails(tmp_path):
 def test_fit_fails_without_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert fit.main([str(tmp_path)]) == 1
-    assert not (tmp_path / fit.PARAMETER_FILE).exists()
+    assert characterise.main([str(tmp_path)]) == 1
+    assert not (tmp_path / characterise.PARAMETER_FILE).exists()
+
+
+# model defaults
+
+def fitted_record(path, corner, **changes):
+    text = characterise.MODEL_SOURCE.read_text()
+    names = [name for name in re.findall(r"parameter real (\w+) =", text) if name != "STEP"]
+    parameters = {name: 0.125 + k for k, name in enumerate(names)}
+    parameters.update(changes)
+    path.write_text(json.dumps({"corner": corner, "parameters": parameters, "checks": {}}))
+    return parameters
+
+
+def test_defaults_written_from_a_fit_at_tt(tmp_path):
+    source = tmp_path / "kumux_model.sv"
+    shutil.copy(characterise.MODEL_SOURCE, source)
+    parameters = fitted_record(tmp_path / "params.json", "tt")
+    characterise.write_defaults(tmp_path / "params.json", "a test run", source)
+    text = source.read_text()
+    for name, value in parameters.items():
+        assert f"parameter real {name} = {value:.6g}," in text
+    assert "parameter real STEP = 0.02" in text
+    assert "fit at tt of a test run, written by python3 -m model.characterise --defaults" in text
+
+
+def test_defaults_refuse_another_corner(tmp_path):
+    source = tmp_path / "kumux_model.sv"
+    shutil.copy(characterise.MODEL_SOURCE, source)
+    fitted_record(tmp_path / "params.json", "ss_cold")
+    with pytest.raises(fitting.FitError):
+        characterise.write_defaults(tmp_path / "params.json", "a test run", source)
+    assert source.read_text() == characterise.MODEL_SOURCE.read_text()
+
+
+def test_defaults_refuse_a_fit_without_the_fast_set(tmp_path):
+    source = tmp_path / "kumux_model.sv"
+    shutil.copy(characterise.MODEL_SOURCE, source)
+    path = tmp_path / "params.json"
+    fitted_record(path, "tt")
+    record = json.loads(path.read_text())
+    del record["parameters"]["SLEW_RISE_FAST"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(fitting.FitError):
+        characterise.write_defaults(path, "a test run", source)
+
+
+# model in each readout mode
+
+def test_model_takes_the_buffer_of_its_mode(tmp_path):
+    parameters = tmp_path / "params.svh"
+    parameters.write_text("`define KUMUX_MODEL_PARAMS .SLEW_RISE(0.02), .SLEW_FALL(0.025), "
+                          ".SLEW_RISE_FAST(0.035), .SLEW_FALL_FAST(0.045)\n")
+    program = icarus.compile_bench(tmp_path, parameters)
+    step = [(200, 3, 0.9, [1.3, 0.9, 1.3] + [0.9] * 13)]
+    for fast, rise, fall in ((False, 0.02, 0.025), (True, 0.035, 0.045)):
+        _, plot = icarus.run(program, tmp_path, f"step_{int(fast)}", step, waveform=True, fast=fast)
+        # slopes over 2 ns, because the dump and the model's steps do not line up
+        t, out = plot["time"], plot["v(out_sig)"]
+        span = 40
+        frame = plot["v(valid)"][:-span] > 0.9
+        slope = ((out[span:] - out[:-span]) / (t[span:] - t[:-span]) * 1e-9)[frame]
+        assert slope.max() == pytest.approx(rise, rel=0.015)
+        assert -slope.min() == pytest.approx(fall, rel=0.015)

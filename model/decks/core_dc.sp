@@ -1,7 +1,7 @@
 kumux model fit: buffer static curve in unity gain
 .include $header
 .include $netlist
-.param fast=0
+.param fast=$fast
 
 vdda vdda 0 {vdd}
 ven en 0 {vdd}

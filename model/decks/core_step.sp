@@ -1,7 +1,7 @@
 kumux model fit: buffer steps in unity gain at 10 pF, large on the signal side, small on the reference side
 .include $header
 .include $netlist
-.param fast=0
+.param fast=$fast
 
 vdda vdda 0 {vdd}
 ven en 0 {vdd}

@@ -1,7 +1,7 @@
 kumux model fit: buffer start-up from power-down at 10 pF
 .include $header
 .include $netlist
-.param fast=0
+.param fast=$fast
 
 vdda vdda 0 {vdd}
 

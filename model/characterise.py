@@ -1,6 +1,10 @@
-"""Block simulations and the fit of the real-number model at the corner in the environment."""
+"""Block simulations at the corner in the environment, handed to model.fitting for the
+real-number model's parameters."""
 
+import argparse
 import json
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +40,10 @@ WAKE_START, WAKE_STOP = 20e-9, 420e-9
 FINAL_MARGIN = 5e-9
 
 PARAMETER_FILE = "kumux_model_params.svh"
+MODEL_SOURCE = Path(__file__).parent / "kumux_model.sv"
+
+# the core's fits in each readout mode: parameter suffix, level of the fast pin, work folder
+MODES = (("", 0, "."), ("_FAST", 1, "fast"))
 
 
 def ns(seconds):
@@ -78,9 +86,10 @@ def pedestal_line(folder):
     return offset, slope, {"pedestal_residual_uv": residual * 1e6}
 
 
-def buffer_curve(folder, low, high):
+def buffer_curve(folder, low, high, fast):
     step = (high - low) / (BUFFER_POINTS - 1)
-    spice.run(folder, "core_dc", low=f"{low:.6f}", high=f"{high + step / 2:.6f}", step=f"{step:.6f}")
+    spice.run(folder, "core_dc", fast=fast, low=f"{low:.6f}", high=f"{high + step / 2:.6f}",
+              step=f"{step:.6f}")
     plot = spice.read(Path(folder) / "core_dc.raw", ["v(sense)", "v(out)"])
     bus, out = plot["v(sense)"], plot["v(out)"]
     if bus.size != BUFFER_POINTS:
@@ -90,12 +99,12 @@ def buffer_curve(folder, low, high):
                           "buffer_chord_pct": fitting.chord_deviation(bus, out) * 100}
 
 
-def buffer_steps(folder, low, high):
+def buffer_steps(folder, low, high, fast):
     """Slew rates and pole pair, first from the 20 % to 80 % slopes of the large steps and the
     small steps alone, then fitted to all four waveforms together."""
     middle = (low + high) / 2
     edge = 0.1e-9
-    spice.run(folder, "core_step", low=f"{low:.6f}", high=f"{high:.6f}",
+    spice.run(folder, "core_step", fast=fast, low=f"{low:.6f}", high=f"{high:.6f}",
               small_low=f"{middle - SMALL_STEP / 2:.6f}", small_high=f"{middle + SMALL_STEP / 2:.6f}",
               rise=ns(STEP_RISE), rise_end=ns(STEP_RISE + edge), fall=ns(STEP_FALL),
               fall_end=ns(STEP_FALL + edge), stop=ns(STEP_STOP))
@@ -120,18 +129,39 @@ def buffer_steps(folder, low, high):
         "core_settle_fall_ns": core_settle[1] * 1e9}
 
 
-def wake_time(folder, low, high):
+def wake_time(folder, low, high, fast):
     """Time from the enable edge until both outputs stay within 2 mV of their final level."""
-    spice.run(folder, "core_wake", low=f"{low:.6f}", high=f"{high:.6f}", wake=ns(WAKE_START),
-              wake_end=ns(WAKE_START + 1e-9), stop=ns(WAKE_STOP))
+    spice.run(folder, "core_wake", fast=fast, low=f"{low:.6f}", high=f"{high:.6f}",
+              wake=ns(WAKE_START), wake_end=ns(WAKE_START + 1e-9), stop=ns(WAKE_STOP))
     plot = spice.read(Path(folder) / "core_wake.raw", ["v(out_sig)", "v(out_ref)"], stop=WAKE_STOP)
     edge = WAKE_START + 0.5e-9
     return max(fitting.settled_after(plot["time"], plot[name], edge, WAKE_STOP - FINAL_MARGIN, BAND)
                for name in ("v(out_sig)", "v(out_ref)"))
 
 
+def core_fit(folder, fast, low, high, buffer_low, buffer_high):
+    """The buffer's parameters in one readout mode, under their 20 MHz names."""
+    buffer, checks = buffer_curve(folder, buffer_low, buffer_high, fast)
+    slew_rise, slew_fall, frequency, damping, more = buffer_steps(folder, low, high, fast)
+    checks.update(more)
+    wake = wake_time(folder, low, high, fast)
+    parameters = {
+        **{f"BUFFER_C{k}": float(c) for k, c in enumerate(buffer)},
+        "SLEW_RISE": slew_rise * 1e-9,
+        "SLEW_FALL": slew_fall * 1e-9,
+        "POLE_FREQUENCY": frequency * 1e-9,
+        "DAMPING": damping,
+        "WAKE_TIME": wake * 1e9,
+    }
+    return parameters, checks
+
+
 def fit(folder):
-    """Every block run and fit at the corner in the environment; the parameters in model units."""
+    """Every block run and fit at the corner in the environment; the parameters in model units.
+
+    The channel, follower and bus parameters are shared, and the buffer's are fitted in
+    both readout modes, the 40 MHz ones under names that end in _FAST.
+    """
     folder = Path(folder)
     follower, checks = follower_curve(folder)
     offset, slope, more = pedestal_line(folder)
@@ -146,11 +176,6 @@ def fit(folder):
     buffer_high = round(bus(FOLLOWER_HIGH) + BUFFER_MARGIN, 3)
     if not 0.05 < buffer_low < low < high < buffer_high < 1.0:
         raise fitting.FitError(f"bus range {low:.3f} to {high:.3f} V is out of order")
-    buffer, more = buffer_curve(folder, buffer_low, buffer_high)
-    checks.update(more)
-    slew_rise, slew_fall, frequency, damping, more = buffer_steps(folder, low, high)
-    checks.update(more)
-    wake = wake_time(folder, low, high)
 
     parameters = {
         "PEDESTAL": offset,
@@ -162,13 +187,11 @@ def fit(folder):
         "BUFFER_CENTER": BUFFER_CENTER,
         "BUFFER_LOW": buffer_low,
         "BUFFER_HIGH": buffer_high,
-        **{f"BUFFER_C{k}": float(c) for k, c in enumerate(buffer)},
-        "SLEW_RISE": slew_rise * 1e-9,
-        "SLEW_FALL": slew_fall * 1e-9,
-        "POLE_FREQUENCY": frequency * 1e-9,
-        "DAMPING": damping,
-        "WAKE_TIME": wake * 1e9,
     }
+    for suffix, fast, place in MODES:
+        core, more = core_fit(folder / place, fast, low, high, buffer_low, buffer_high)
+        parameters.update({name + suffix: value for name, value in core.items()})
+        checks.update({name + suffix.lower(): value for name, value in more.items()})
     checks.update({"bus_low_v": low, "bus_high_v": high})
     return parameters, checks
 
@@ -177,15 +200,56 @@ def write(folder, parameters, checks):
     folder = Path(folder)
     listing = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
     (folder / PARAMETER_FILE).write_text(f"`define KUMUX_MODEL_PARAMS {listing}\n")
-    (folder / "params.json").write_text(
-        json.dumps({"parameters": parameters, "checks": checks}, indent=2) + "\n")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    (folder / "params.json").write_text(json.dumps(
+        {"corner": corner, "parameters": parameters, "checks": checks}, indent=2) + "\n")
+
+
+def write_defaults(fitted, run, source=MODEL_SOURCE):
+    """Put a fit at tt into the model's parameter defaults, and name the run in its first comment."""
+    record = json.loads(Path(fitted).read_text())
+    if record.get("corner") != "tt":
+        raise fitting.FitError(f"{fitted} holds a fit at {record.get('corner') or 'no corner'}, not at tt")
+    parameters = record["parameters"]
+    text = Path(source).read_text()
+    declared = set(re.findall(r"parameter real (\w+) =", text)) - {"STEP"}
+    if declared != set(parameters):
+        raise fitting.FitError(f"the fit and {source} name other parameters: "
+                               f"{sorted(declared.symmetric_difference(parameters))}")
+    for name, value in parameters.items():
+        text = re.sub(rf"(parameter real {name} = )[^,\n]+", rf"\g<1>{value:.6g}", text)
+    note = (f"// defaults are the fit at tt of {run}, written by python3 -m model.characterise "
+            "--defaults; the benches pass each corner's own fit")
+    text, count = re.subn(r"\A`timescale 1ns/1ps\n\n//[^\n]*\n", f"`timescale 1ns/1ps\n\n{note}\n", text)
+    if count != 1:
+        raise fitting.FitError(f"{source} does not open with its timescale and the defaults' comment")
+    Path(source).write_text(text)
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m model.fit OUTDIR", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="python3 -m model.characterise")
+    parser.add_argument("folder", nargs="?", type=Path,
+                        help="work folder for the block runs and the fitted parameters")
+    parser.add_argument("--defaults", type=Path, metavar="PARAMS_JSON",
+                        help="write this fit at tt into the defaults of model/kumux_model.sv")
+    parser.add_argument("--run", help="the run that made PARAMS_JSON, named in the model's comment")
+    arguments = parser.parse_args(argv)
+    if (arguments.folder is None) == (arguments.defaults is None) or \
+            (arguments.defaults is not None and not arguments.run):
+        parser.print_usage(sys.stderr)
+        print("give a work folder, or --defaults PARAMS_JSON with --run", file=sys.stderr)
         return 2
-    folder = Path(argv[0])
+
+    if arguments.defaults is not None:
+        try:
+            write_defaults(arguments.defaults, arguments.run)
+        except (OSError, ValueError, KeyError, fitting.FitError) as error:
+            print(f"model defaults not written: {error}", file=sys.stderr)
+            return 1
+        print(f"model defaults: the fit in {arguments.defaults} written into {MODEL_SOURCE}")
+        return 0
+
+    folder = arguments.folder
     try:
         parameters, checks = fit(folder)
         write(folder, parameters, checks)

@@ -218,9 +218,9 @@ def write_defaults(fitted, run, source=MODEL_SOURCE):
                                f"{sorted(declared.symmetric_difference(parameters))}")
     for name, value in parameters.items():
         text = re.sub(rf"(parameter real {name} = )[^,\n]+", rf"\g<1>{value:.6g}", text)
-    note = (f"// defaults are the fit at tt of {run}, written by python3 -m model.characterise "
-            "--defaults; the benches pass each corner's own fit")
-    text, count = re.subn(r"\A`timescale 1ns/1ps\n\n//[^\n]*\n", f"`timescale 1ns/1ps\n\n{note}\n", text)
+    note = (f"// defaults are the fit from {run},\n"
+            "// written by python3 -m model.characterise --defaults; the benches pass each corner's own fit\n")
+    text, count = re.subn(r"\A`timescale 1ns/1ps\n\n(//[^\n]*\n)+", f"`timescale 1ns/1ps\n\n{note}", text)
     if count != 1:
         raise fitting.FitError(f"{source} does not open with its timescale and the defaults' comment")
     Path(source).write_text(text)

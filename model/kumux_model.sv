@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
-// defaults are the fit at tt; python3 -m model.fit writes every corner's values
+// defaults are the fit from signoff sim of the model bench at tt on the schematic of commit f357cee,
+// written by python3 -m model.characterise --defaults; the benches pass each corner's own fit
 module kumux_model #(
     // hold: v_hold = v_in + PEDESTAL + PEDESTAL_SLOPE (v_in - 0.9 V)
-    parameter real PEDESTAL = -10.55e-3,
-    parameter real PEDESTAL_SLOPE = -0.691e-3,
+    parameter real PEDESTAL = -0.0103313,
+    parameter real PEDESTAL_SLOPE = -0.000805186,
 
     // follower and bus: v_bus = f(v_hold), polynomial in v_hold - FOLLOWER_CENTER
     parameter real FOLLOWER_CENTER = 1.1,
@@ -12,43 +13,43 @@ module kumux_model #(
     parameter real FOLLOWER_HIGH = 1.35,
     parameter real FOLLOWER_C0 = 0.493045,
     parameter real FOLLOWER_C1 = 0.981715,
-    parameter real FOLLOWER_C2 = 0.00556298,
-    parameter real FOLLOWER_C3 = -0.011117,
-    parameter real FOLLOWER_C4 = 0.0682675,
-    parameter real FOLLOWER_C5 = -0.182697,
+    parameter real FOLLOWER_C2 = 0.0055583,
+    parameter real FOLLOWER_C3 = -0.0110713,
+    parameter real FOLLOWER_C4 = 0.0683311,
+    parameter real FOLLOWER_C5 = -0.183253,
 
     // buffer: v_out = h(v_bus), polynomial in v_bus - BUFFER_CENTER
     parameter real BUFFER_CENTER = 0.5,
-    parameter real BUFFER_LOW = 0.228,
+    parameter real BUFFER_LOW = 0.229,
     parameter real BUFFER_HIGH = 0.738,
     parameter real BUFFER_C0 = 0.501279,
     parameter real BUFFER_C1 = 0.990406,
-    parameter real BUFFER_C2 = 0.00225405,
-    parameter real BUFFER_C3 = -0.00532743,
-    parameter real BUFFER_C4 = 0.015997,
-    parameter real BUFFER_C5 = -0.047347,
+    parameter real BUFFER_C2 = 0.00227161,
+    parameter real BUFFER_C3 = -0.00523608,
+    parameter real BUFFER_C4 = 0.0154482,
+    parameter real BUFFER_C5 = -0.0496022,
 
     // buffer dynamics at 10 pF: slew rates in V/ns, pole pair in rad/ns
-    parameter real SLEW_RISE = 0.0380518,
-    parameter real SLEW_FALL = 0.0535309,
-    parameter real POLE_FREQUENCY = 0.725743,
-    parameter real DAMPING = 1.06103,
+    parameter real SLEW_RISE = 0.0423767,
+    parameter real SLEW_FALL = 0.0519164,
+    parameter real POLE_FREQUENCY = 0.81915,
+    parameter real DAMPING = 1.15024,
 
     // outputs settled this long after wake rises, ns
-    parameter real WAKE_TIME = 114.453,
+    parameter real WAKE_TIME = 99.5477,
 
     // the buffer with fast high, one Miller unit of each pair switched out
     parameter real BUFFER_C0_FAST = 0.501279,
-    parameter real BUFFER_C1_FAST = 0.990406,
-    parameter real BUFFER_C2_FAST = 0.00225405,
-    parameter real BUFFER_C3_FAST = -0.00532743,
-    parameter real BUFFER_C4_FAST = 0.015997,
-    parameter real BUFFER_C5_FAST = -0.047347,
-    parameter real SLEW_RISE_FAST = 0.0380518,
-    parameter real SLEW_FALL_FAST = 0.0535309,
-    parameter real POLE_FREQUENCY_FAST = 0.725743,
-    parameter real DAMPING_FAST = 1.06103,
-    parameter real WAKE_TIME_FAST = 114.453,
+    parameter real BUFFER_C1_FAST = 0.990407,
+    parameter real BUFFER_C2_FAST = 0.00225593,
+    parameter real BUFFER_C3_FAST = -0.00536819,
+    parameter real BUFFER_C4_FAST = 0.0159662,
+    parameter real BUFFER_C5_FAST = -0.0467559,
+    parameter real SLEW_RISE_FAST = 0.0684148,
+    parameter real SLEW_FALL_FAST = 0.0892105,
+    parameter real POLE_FREQUENCY_FAST = 0.927422,
+    parameter real DAMPING_FAST = 0.689298,
+    parameter real WAKE_TIME_FAST = 77.2796,
 
     // output update interval, ns
     parameter real STEP = 0.02

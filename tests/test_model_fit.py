@@ -170,7 +170,8 @@ def test_defaults_written_from_a_fit_at_tt(tmp_path):
     for name, value in parameters.items():
         assert f"parameter real {name} = {value:.6g}," in text
     assert "parameter real STEP = 0.02" in text
-    assert "fit at tt of a test run, written by python3 -m model.characterise --defaults" in text
+    assert text.startswith("`timescale 1ns/1ps\n\n// defaults are the fit from a test run,\n"
+                           "// written by python3 -m model.characterise --defaults;")
 
 
 def test_defaults_refuse_another_corner(tmp_path):

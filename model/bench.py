@@ -15,9 +15,9 @@ INL_LEVELS = 0.9 + 0.4 * np.arange(16) / 15
 # figure suffix, fast pin and slot length in ns of each mode's step
 MODES = (("", False, 200), ("_fast", True, 100))
 
-# The 40 MHz step takes 100 ns slots to save CPU time, because it settles in about 10 ns. In
-# scratch runs of the deck at tt on the schematic of commit 58af217, its transistors' settling
-# moved by under 0.001 ns against 200 ns slots, and the run took 9.3 s against 11.5 s.
+# The 40 MHz step takes 100 ns slots to save CPU time, because it settles in about 10 ns. On the
+# schematic of commit f357cee its transistors' settling stayed within 0.0012 ns of scratch runs
+# with 200 ns slots at every corner, and the step at tt took 9.3 s of CPU against 11.5 s.
 FIRST_SELECT = 150
 
 

@@ -67,14 +67,18 @@ noise: all deps layout
 	{ echo "make noise, extracted core, at commit $$(git rev-parse --short HEAD)"; \
 	signoff sim signoff/kumux.toml noise; } 2>&1 | tee records/noise.txt
 
-# 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each
+# 30 mismatch samples of the stability bench at each corner, Iq of both buffers in each, at
+# 20 pF and again in the 40 MHz mode at 10 pF
 core-mismatch: all deps layout
 	@mkdir -p records
 	{ echo "make core-mismatch, extracted core, at commit $$(git rev-parse --short HEAD)"; \
 	status=0; for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/kumux_core.toml stability --corner $$corner --samples 30 \
+		signoff sim signoff/kumux_core.toml stability --corner $$corner --samples 30 -j $(JOBS) \
 			--out build/core_mismatch/$$corner && \
+		signoff sim signoff/kumux_core.toml stability --corner $$corner --samples 30 -j $(JOBS) \
+			--at fast=1 --at cload=10p --out build/core_mismatch/fast/$$corner && \
 		$(PYTHON) -m measure.mismatch_summary build/core_mismatch/$$corner/spec/stability \
+			build/core_mismatch/fast/$$corner/spec/stability \
 			|| status=1; \
 	done; exit $$status; } 2>&1 | tee records/core_mismatch.txt
 

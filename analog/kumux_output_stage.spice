@@ -60,6 +60,9 @@ XC2B gp m2b sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 * bottom plates sit at the output level, 0.23 to 0.74 V, where an nmos alone conducts
 * the free bottom plate is shorted to its own gate, so the unit loads that gate with
 * its bottom plate's junctions only, and never with a rail
+* the 20 um series switches are 40 to 120 ohm at tt over the output range and 350 ohm at
+* its top at ss_cold, which leaves the 20 pF margin higher, not lower
+* the shorting switches only hold the free plate's dc level, so they are small
 XS1 m1 fastb m1b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
 XS1S m1b fast gn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XS2 m2 fastb m2b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58

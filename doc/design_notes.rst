@@ -496,3 +496,22 @@ INL margin on the drawn array
    simulator's tolerance: at tt the figure
    read 0.409 to 0.415 % at trtol 1 and 2 with steps of 1 and 2 ns, and
    0.419 % with the controls from sources (CI run of commit 2300cf5).
+
+Two-finger switches with a gate contact on the rail side
+   The series switches of the 40 MHz mode (XS1 and XS2, 20/0.15 in two
+   fingers) were first drawn as one two-finger device each. Below a gate
+   length of its own the kit's generator puts the poly contacts of
+   alternate fingers at opposite ends, whatever ``botc`` asks, so the second
+   finger's contact sat against the vss rail. Magic's full rules in ``make
+   layout`` reported 32 errors in the core (metal1 minimum area and spacing
+   at that contact and beside the gate bar), and nothing reached that
+   finger's gate. Each series switch is now two single-finger halves of
+   10/0.15 side by side, which LVS merges into the schematic's one device.
+
+Planted circuit fault behind the schematic
+   Once the second unit of each Miller pair had its own bottom-plate node
+   (m1b, m2b), the schematic hunk of fault_circuit no longer applied, and
+   ``signoff run signoff/kumux_core.toml`` reported the fault as an error.
+   Its hunks were written again against the new files. On a patched copy
+   ``signoff extract`` still matched the layout to the schematic, and the
+   next run caught the fault by core_phase_margin at 16.2 to 17.4 degrees.

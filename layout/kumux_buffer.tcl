@@ -40,7 +40,7 @@ kumux_place kumux_output_stage XOUT $kumux_buffer_stage_x 0
 kumux_place kumux_error_amp XEN $kumux_buffer_xen $kumux_buffer_amp_y
 kumux_place kumux_error_amp XEP $kumux_buffer_xep $kumux_buffer_amp_y
 
-foreach kumux_buffer_name {gn pb gp out vdda_out vbn en vdda vss} {
+foreach kumux_buffer_name {gn pb gp out vdda_out vbn en fast vdda vss} {
     set kumux_buffer_stage($kumux_buffer_name) [kumux_subcell_pin kumux_output_stage $kumux_buffer_name \
         $kumux_buffer_stage_x 0]
 }
@@ -108,6 +108,7 @@ dict set kumux_buffer_pins out $kumux_buffer_stage(out)
 dict set kumux_buffer_pins vdda_out $kumux_buffer_stage(vdda_out)
 dict set kumux_buffer_pins vbn $kumux_buffer_stage(vbn)
 dict set kumux_buffer_pins en $kumux_buffer_stage(en)
+dict set kumux_buffer_pins fast $kumux_buffer_stage(fast)
 dict set kumux_buffer_pins vdda [list metal1 [expr {$kumux_buffer_width - 4.0}] $kumux_buffer_vdda_bottom \
     $kumux_buffer_width $kumux_buffer_vdda_top]
 dict set kumux_buffer_pins vss [list metal1 0 0 $kumux_buffer_width [lindex $kumux_buffer_stage(vss) 4]]

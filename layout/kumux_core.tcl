@@ -29,7 +29,7 @@ kumux_place kumux_buffer XSIG 0 0
 kumux_place kumux_bias XBIAS $kumux_core_bias_x $kumux_core_bias_y
 kumux_place kumux_buffer XREF $kumux_core_width 0 h
 
-foreach kumux_core_name {in fb out vdda_out vbn en vdda vss} {
+foreach kumux_core_name {in fb out vdda_out vbn en fast vdda vss} {
     set kumux_core_sig($kumux_core_name) [kumux_subcell_pin kumux_buffer $kumux_core_name 0 0]
     set kumux_core_ref($kumux_core_name) [kumux_subcell_pin kumux_buffer $kumux_core_name \
         $kumux_core_width 0 mirror]
@@ -72,6 +72,18 @@ kumux_rect metal2 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_vbn_turn -
     [expr {$kumux_core_vbn_x + 0.5}] $kumux_core_height
 kumux_rect metal2 {*}[lrange $kumux_core_bias(iref) 1 3] $kumux_core_height
 
+# fast across the bias slice on metal3 and up to the channel side in the east gap
+set kumux_core_fast_y [kumux_core_middle $kumux_core_sig(fast)]
+set kumux_core_fast_x [expr {$kumux_core_ref_x - 3.5}]
+kumux_rect metal3 [expr {[lindex $kumux_core_sig(fast) 1] + 0.2}] [expr {$kumux_core_fast_y - 0.3}] \
+    [expr {[lindex $kumux_core_ref(fast) 3] - 0.2}] [expr {$kumux_core_fast_y + 0.3}]
+foreach kumux_core_x [list [expr {[lindex $kumux_core_sig(fast) 1] + 0.5}] $kumux_core_fast_x \
+        [expr {[lindex $kumux_core_ref(fast) 3] - 0.5}]] {
+    kumux_via2 $kumux_core_x $kumux_core_fast_y
+}
+kumux_rect metal2 [expr {$kumux_core_fast_x - 0.5}] [expr {$kumux_core_fast_y - 0.5}] \
+    [expr {$kumux_core_fast_x + 0.5}] $kumux_core_height
+
 # vss: the buffers' south straps joined across the gaps, and the bias column below the slice
 kumux_rect metal1 0 [lindex $kumux_core_sig(vss) 2] $kumux_core_width [lindex $kumux_core_sig(vss) 4]
 kumux_rect metal1 $kumux_core_bias_x 0 [lindex $kumux_core_bias(vss) 3] [lindex $kumux_core_bias(vss) 4]
@@ -98,6 +110,8 @@ set kumux_core_pins [dict create \
         [lindex $kumux_core_bias(iref) 3] $kumux_core_height] \
     en [list metal2 [expr {$kumux_core_jog_west - 0.5}] [expr {$kumux_core_height - 1.0}] \
         [expr {$kumux_core_jog_west + 0.5}] $kumux_core_height] \
+    fast [list metal2 [expr {$kumux_core_fast_x - 0.5}] [expr {$kumux_core_height - 1.0}] \
+        [expr {$kumux_core_fast_x + 0.5}] $kumux_core_height] \
     vbn [list metal2 [expr {$kumux_core_vbn_x - 0.5}] [expr {$kumux_core_height - 1.0}] \
         [expr {$kumux_core_vbn_x + 0.5}] $kumux_core_height] \
     vdda [list metal1 [lindex $kumux_core_sig(vdda) 3] $kumux_core_vdda_bottom \

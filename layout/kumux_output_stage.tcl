@@ -111,7 +111,7 @@ set kumux_output_stage_height 89.0
 set kumux_output_stage_nrail 27.25
 set kumux_output_stage_prail 56.5
 set kumux_output_stage_track0 38.6
-set kumux_output_stage_tracks {vrn vbn vcn enb vcp gp gn pb en vrp}
+set kumux_output_stage_tracks {vrn vbn vcn enb vcp gp gn pb en vrp fast fastb m1 m1b m2 m2b}
 proc kumux_output_stage_track {net} {
     global kumux_output_stage_tracks kumux_output_stage_track0
     return [expr {$kumux_output_stage_track0 + 0.16 + 0.62 * [lsearch $kumux_output_stage_tracks $net]}]
@@ -180,7 +180,7 @@ kumux_rect metal2 73.85 13.2 74.75 $kumux_output_stage_prail
 
 # vss from the small nmos rail down to the south strap, under the out bus
 kumux_rect metal1 44.5 0 50.5 27.365
-kumux_rect metal1 2.0 26.3 78.0 27.365
+kumux_rect metal1 2.0 26.3 110.0 27.365
 
 # small devices, nmos on the vss rail and pmos under the vdda rail, wired
 # through metal2 stubs onto metal1 tracks between the rows
@@ -277,6 +277,58 @@ kumux_output_stage_row p 6.7 {
     XMPL 10 0.3 2 0 58.0 vcp {gp vss}
 }
 
+# compensation switches, east of the small rows
+# with both channel nets off the rails, the even strips take stubs from the gate side and
+# the odd strips a via at mid-height and a riser beyond the device, because two stubs at
+# the 0.44 um strip pitch of an L = 0.15 device would sit closer than metal2 allows
+proc kumux_output_stage_switch {name polarity x w nf gatenet nets} {
+    global kumux_output_stage_nrail kumux_output_stage_prail
+    if {$polarity eq "n"} {
+        set y [expr {$kumux_output_stage_nrail + $w / 2.0 + 0.63}]
+        kumux_output_stage_mos $name n $x $y $w 0.15 $nf 1 0 viagb 100
+        set side n
+    } else {
+        set y [expr {$kumux_output_stage_prail - $w / 2.0 - 0.655}]
+        kumux_output_stage_mos $name p $x $y $w 0.15 $nf 0 1 viagt 100
+        set side s
+    }
+    lassign [kumux_output_stage_gate $name $side w] viax
+    kumux_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
+        [expr {$viax + 0.16}] [kumux_output_stage_track $gatenet]
+    kumux_via1 $viax [kumux_output_stage_track $gatenet]
+    kumux_output_stage_extend $gatenet $viax
+
+    lassign $nets even odd
+    set target [kumux_output_stage_track $even]
+    for {set j 0} {$j <= $nf} {incr j 2} {
+        kumux_via1 [kumux_output_stage_stub $name $j $side $target] $target
+        kumux_output_stage_extend $even [kumux_output_stage_strip $name $j]
+    }
+
+    set middle [expr {([kumux_output_stage_get $name bottom] + [kumux_output_stage_get $name top]) / 2.0}]
+    set riser [expr {[kumux_output_stage_strip $name $nf] + 0.9}]
+    for {set j 1} {$j <= $nf} {incr j 2} {
+        kumux_via1 [kumux_output_stage_strip $name $j] $middle
+    }
+    kumux_rect metal2 [expr {[kumux_output_stage_strip $name 1] - 0.16}] [expr {$middle - 0.16}] \
+        [expr {$riser + 0.16}] [expr {$middle + 0.16}]
+    set target [kumux_output_stage_track $odd]
+    kumux_rect metal2 [expr {$riser - 0.16}] $middle [expr {$riser + 0.16}] $target
+    kumux_via1 $riser $target
+    kumux_output_stage_extend $odd $riser
+}
+
+# the series switches are drawn as two single-finger halves each, because the kit
+# generator puts every second gate contact of an L = 0.15 device on the rail side
+kumux_output_stage_row n 0 {XFN 0.5 0.15 1 0 82.0 fast {vss fastb}}
+kumux_output_stage_switch XS1A n 85.0 10 1 fastb {m1b m1}
+kumux_output_stage_switch XS1B n 88.0 10 1 fastb {m1b m1}
+kumux_output_stage_switch XS1S n 91.0 2 1 fast {m1b gn}
+kumux_output_stage_row p 0 {XFP 1 0.15 1 0 95.0 fast {vdda fastb}}
+kumux_output_stage_switch XS2A n 104.0 10 1 fastb {m2b m2}
+kumux_output_stage_switch XS2B n 107.0 10 1 fastb {m2b m2}
+kumux_output_stage_switch XS2S p 111.0 2 1 fastb {m2b gp}
+
 # one well over the vdda group
 kumux_rect nwell \
     [expr {[kumux_output_stage_get XMFN x] - [kumux_output_stage_get XMFN ringx] - 0.265}] \
@@ -290,6 +342,11 @@ set kumux_output_stage_span(gp) [concat $kumux_output_stage_span(gp) 65.0 77.2]
 set kumux_output_stage_span(pb) [concat $kumux_output_stage_span(pb) 48.5]
 lappend kumux_output_stage_span(vbn) $kumux_output_stage_width
 lappend kumux_output_stage_span(en) $kumux_output_stage_width
+lappend kumux_output_stage_span(fast) $kumux_output_stage_width
+lappend kumux_output_stage_span(m1) 79.5
+lappend kumux_output_stage_span(m1b) 80.5
+lappend kumux_output_stage_span(m2) 69.0
+lappend kumux_output_stage_span(m2b) 100.35
 foreach kumux_output_stage_net $kumux_output_stage_tracks {
     set kumux_output_stage_y [kumux_output_stage_track $kumux_output_stage_net]
     set kumux_output_stage_xs [lsort -real $kumux_output_stage_span($kumux_output_stage_net)]
@@ -344,10 +401,29 @@ foreach kumux_output_stage_name {XC1A XC1B XC2A XC2B} kumux_output_stage_x {19.2
         [expr {$kumux_output_stage_bottom + 2.6}] [expr {$kumux_output_stage_west + 1.5}] [expr {$kumux_output_stage_bottom + 3.6}]
 }
 kumux_rect metal2 0.5 80.25 36.0 81.25
-kumux_rect metal2 1.9 62.45 36.0 63.45
 kumux_rect metal2 65.0 80.25 101.2 81.25
-kumux_rect metal2 67.1 62.45 101.2 63.45
 kumux_rect metal2 99.5 80.25 100.5 $kumux_output_stage_height
+
+# bottom plates: units a on their nulling resistors, units b to their switches
+kumux_rect metal2 1.9 62.45 6.1 63.45
+kumux_rect metal2 67.1 62.45 69.5 63.45
+kumux_via1 69.0 [kumux_output_stage_track m2]
+kumux_rect metal2 99.7 [kumux_output_stage_track m2b] 101.0 62.45
+kumux_via1 100.35 [kumux_output_stage_track m2b]
+
+# m1 and m1b reach the switches on wide metal1 under the capacitors, because the
+# pb and gp risers block metal2 there and the feeders sit in series with the switch
+kumux_output_stage_array via1 metal1 metal2 5.2 58.2 6.0 58.8
+kumux_rect metal1 5.1 58.1 79.9 58.9
+kumux_output_stage_array via1 metal1 metal2 79.2 58.2 79.8 58.8
+kumux_rect metal2 79.2 [kumux_output_stage_track m1] 79.8 58.8
+kumux_via1 79.5 [kumux_output_stage_track m1]
+kumux_rect metal2 34.5 59.3 35.8 62.45
+kumux_output_stage_array via1 metal1 metal2 34.7 59.4 35.6 60.0
+kumux_rect metal1 34.6 59.3 80.9 60.1
+kumux_output_stage_array via1 metal1 metal2 80.2 59.4 80.8 60.0
+kumux_rect metal2 80.2 [kumux_output_stage_track m1b] 80.8 60.0
+kumux_via1 80.5 [kumux_output_stage_track m1b]
 
 # vdda rail, north strap and the feed of XMRP
 kumux_rect metal1 0 [expr {$kumux_output_stage_prail - 0.115}] \
@@ -364,6 +440,7 @@ set kumux_output_stage_h $kumux_output_stage_height
 set kumux_output_stage_w $kumux_output_stage_width
 set kumux_output_stage_vbn [format %.3f [kumux_output_stage_track vbn]]
 set kumux_output_stage_en [format %.3f [kumux_output_stage_track en]]
+set kumux_output_stage_fast [format %.3f [kumux_output_stage_track fast]]
 set kumux_output_stage_pins [dict create \
     vss [list metal1 0 0 $kumux_output_stage_w 3.0] \
     vdda [list metal1 0 [expr {$kumux_output_stage_h - 3.0}] $kumux_output_stage_w $kumux_output_stage_h] \
@@ -375,9 +452,12 @@ set kumux_output_stage_pins [dict create \
     vbn [list metal2 [expr {$kumux_output_stage_w - 1.0}] [expr {$kumux_output_stage_vbn - 0.5}] \
         $kumux_output_stage_w [expr {$kumux_output_stage_vbn + 0.5}]] \
     en [list metal2 [expr {$kumux_output_stage_w - 1.0}] [expr {$kumux_output_stage_en - 0.5}] \
-        $kumux_output_stage_w [expr {$kumux_output_stage_en + 0.5}]]]
+        $kumux_output_stage_w [expr {$kumux_output_stage_en + 0.5}]] \
+    fast [list metal2 [expr {$kumux_output_stage_w - 1.0}] [expr {$kumux_output_stage_fast - 0.5}] \
+        $kumux_output_stage_w [expr {$kumux_output_stage_fast + 0.5}]]]
 kumux_via1 [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_vbn
 kumux_via1 [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_en
+kumux_via1 [expr {$kumux_output_stage_w - 0.5}] $kumux_output_stage_fast
 dict for {kumux_output_stage_name kumux_output_stage_pin} $kumux_output_stage_pins {
     kumux_rect {*}$kumux_output_stage_pin
     set kumux_output_stage_layer [lindex $kumux_output_stage_pin 0]

@@ -59,9 +59,9 @@ First review
        series with each 3 pF Miller capacitor, mirror poles well above GB.
      - Bench stability at tt, ss_cold and ff_hot (row phase_margin), 74 to
        76 degrees. ``make core-mismatch`` runs it on 30 mismatch samples at
-       each corner (``records/core_mismatch.txt``): the least margin is 73.1
-       degrees (ff_hot), and the sample with the lowest Iq has 73.2 to 74.5
-       degrees.
+       each corner (``records/core_mismatch.txt``, commit 5fddb76): the least
+       margin is 72.85 degrees (ff_hot), and the sample with the lowest Iq of
+       the signal buffer has 72.92 to 74.56 degrees.
    * - DR4
      - major
      - Iq follows the difference of the error amplifiers' offsets, about 40 %

@@ -272,7 +272,10 @@ def run_flow(work):
 
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    env = dict(os.environ, NUM_CORES="2", WORK_HOME=str(work), SEQUENCER_NETLIST=str(netlist))
+    # the flow's own make must not join the job server of a make -j that called it, whose
+    # parallel jobs stop it at a missing floorplan target
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env.update(NUM_CORES="2", WORK_HOME=str(work), SEQUENCER_NETLIST=str(netlist))
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk", "finish"]
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)

@@ -141,7 +141,7 @@ make test    # what CI runs: build from source, the Python tests, signoff run on
 |---|---|
 | `make buffer-dc` | the buffer's unity-gain DC sweep over the bus range at tt and ss_cold, on the schematic |
 | `make acquire` | a 1.3 V to 0.9 V input step 40 ns before the hold, at tt and ss_cold |
-| `make core-mismatch` | 30 mismatch samples of the stability bench on the extracted core at each corner, Iq of both buffers and phase margin |
+| `make core-mismatch` | 30 mismatch samples of the stability bench on the extracted core at each corner, Iq of both buffers and phase margin at 20 pF, and again at 10 pF in the 40 MHz mode |
 | `make crossings` | the shortest bench of each block (acquire, buffer_dc, stability, overload, powerdown) on the schematic at fs and sf at -20 C and 1.7 V, ff at 85 C and 1.7 V, and passives against transistors |
 | `make noise` | the differential output noise estimate of the datasheet, from ngspice's noise analysis of the tracking circuit, at each corner |
 | `make model-linearity` | the model's static linearity with 5 mV input steps over 0.9 to 1.3 V at each corner, fitted at that corner |

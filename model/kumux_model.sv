@@ -1,55 +1,55 @@
 `timescale 1ns/1ps
 
-// defaults are the fit from signoff sim of the model bench at tt on the schematic of commit f357cee,
+// defaults are the fit from signoff sim of the model bench at tt on the extracted cells of commit e7676d3,
 // written by python3 -m model.characterise --defaults; the benches pass each corner's own fit
 module kumux_model #(
     // hold: v_hold = v_in + PEDESTAL + PEDESTAL_SLOPE (v_in - 0.9 V)
-    parameter real PEDESTAL = -0.0103313,
-    parameter real PEDESTAL_SLOPE = -0.000805186,
+    parameter real PEDESTAL = -0.010558,
+    parameter real PEDESTAL_SLOPE = -0.00242049,
 
     // follower and bus: v_bus = f(v_hold), polynomial in v_hold - FOLLOWER_CENTER
     parameter real FOLLOWER_CENTER = 1.1,
     parameter real FOLLOWER_LOW = 0.85,
     parameter real FOLLOWER_HIGH = 1.35,
-    parameter real FOLLOWER_C0 = 0.493045,
-    parameter real FOLLOWER_C1 = 0.981715,
-    parameter real FOLLOWER_C2 = 0.0055583,
-    parameter real FOLLOWER_C3 = -0.0110713,
-    parameter real FOLLOWER_C4 = 0.0683311,
-    parameter real FOLLOWER_C5 = -0.183253,
+    parameter real FOLLOWER_C0 = 0.485389,
+    parameter real FOLLOWER_C1 = 0.982306,
+    parameter real FOLLOWER_C2 = 0.00614455,
+    parameter real FOLLOWER_C3 = -0.0115545,
+    parameter real FOLLOWER_C4 = 0.0794138,
+    parameter real FOLLOWER_C5 = -0.220284,
 
     // buffer: v_out = h(v_bus), polynomial in v_bus - BUFFER_CENTER
     parameter real BUFFER_CENTER = 0.5,
-    parameter real BUFFER_LOW = 0.229,
-    parameter real BUFFER_HIGH = 0.738,
+    parameter real BUFFER_LOW = 0.221,
+    parameter real BUFFER_HIGH = 0.73,
     parameter real BUFFER_C0 = 0.501279,
-    parameter real BUFFER_C1 = 0.990406,
-    parameter real BUFFER_C2 = 0.00227161,
-    parameter real BUFFER_C3 = -0.00523608,
-    parameter real BUFFER_C4 = 0.0154482,
-    parameter real BUFFER_C5 = -0.0496022,
+    parameter real BUFFER_C1 = 0.990402,
+    parameter real BUFFER_C2 = 0.00226759,
+    parameter real BUFFER_C3 = -0.00495832,
+    parameter real BUFFER_C4 = 0.0156052,
+    parameter real BUFFER_C5 = -0.0532268,
 
     // buffer dynamics at 10 pF: slew rates in V/ns, pole pair in rad/ns
-    parameter real SLEW_RISE = 0.0423767,
-    parameter real SLEW_FALL = 0.0519164,
-    parameter real POLE_FREQUENCY = 0.81915,
-    parameter real DAMPING = 1.15024,
+    parameter real SLEW_RISE = 0.0382781,
+    parameter real SLEW_FALL = 0.0540855,
+    parameter real POLE_FREQUENCY = 0.754371,
+    parameter real DAMPING = 1.10311,
 
     // outputs settled this long after wake rises, ns
-    parameter real WAKE_TIME = 99.5477,
+    parameter real WAKE_TIME = 114.899,
 
     // the buffer with fast high, one Miller unit of each pair switched out
     parameter real BUFFER_C0_FAST = 0.501279,
-    parameter real BUFFER_C1_FAST = 0.990407,
-    parameter real BUFFER_C2_FAST = 0.00225593,
-    parameter real BUFFER_C3_FAST = -0.00536819,
-    parameter real BUFFER_C4_FAST = 0.0159662,
-    parameter real BUFFER_C5_FAST = -0.0467559,
-    parameter real SLEW_RISE_FAST = 0.0684148,
-    parameter real SLEW_FALL_FAST = 0.0892105,
-    parameter real POLE_FREQUENCY_FAST = 0.927422,
-    parameter real DAMPING_FAST = 0.689298,
-    parameter real WAKE_TIME_FAST = 77.2796,
+    parameter real BUFFER_C1_FAST = 0.990402,
+    parameter real BUFFER_C2_FAST = 0.00226758,
+    parameter real BUFFER_C3_FAST = -0.00495827,
+    parameter real BUFFER_C4_FAST = 0.0156054,
+    parameter real BUFFER_C5_FAST = -0.0532275,
+    parameter real SLEW_RISE_FAST = 0.0606218,
+    parameter real SLEW_FALL_FAST = 0.0939456,
+    parameter real POLE_FREQUENCY_FAST = 0.853649,
+    parameter real DAMPING_FAST = 0.663393,
+    parameter real WAKE_TIME_FAST = 94.5954,
 
     // output update interval, ns
     parameter real STEP = 0.02

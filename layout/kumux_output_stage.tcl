@@ -190,6 +190,15 @@ proc kumux_output_stage_extend {net x} {
     lappend kumux_output_stage_span($net) $x
 }
 
+# gate stub from the device's west gate contact onto its net's track
+proc kumux_output_stage_gate_strap {name side gatenet} {
+    lassign [kumux_output_stage_gate $name $side w] viax
+    kumux_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
+        [expr {$viax + 0.16}] [kumux_output_stage_track $gatenet]
+    kumux_via1 $viax [kumux_output_stage_track $gatenet]
+    kumux_output_stage_extend $gatenet $viax
+}
+
 proc kumux_output_stage_row {polarity start devices} {
     global kumux_output_stage_nrail kumux_output_stage_prail
     set edge $start
@@ -218,11 +227,7 @@ proc kumux_output_stage_row {polarity start devices} {
             set side s
             set back n
         }
-        lassign [kumux_output_stage_gate $name $side w] viax
-        kumux_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
-            [expr {$viax + 0.16}] [kumux_output_stage_track $gatenet]
-        kumux_via1 $viax [kumux_output_stage_track $gatenet]
-        kumux_output_stage_extend $gatenet $viax
+        kumux_output_stage_gate_strap $name $side $gatenet
         set first 1
         for {set j 0} {$j <= $nf} {incr j} {
             set net [lindex $nets [expr {$j % 2}]]
@@ -292,11 +297,7 @@ proc kumux_output_stage_switch {name polarity x w nf gatenet nets} {
         kumux_output_stage_mos $name p $x $y $w 0.15 $nf 0 1 viagt 100
         set side s
     }
-    lassign [kumux_output_stage_gate $name $side w] viax
-    kumux_rect metal2 [expr {$viax - 0.16}] [kumux_output_stage_stripend $name $side] \
-        [expr {$viax + 0.16}] [kumux_output_stage_track $gatenet]
-    kumux_via1 $viax [kumux_output_stage_track $gatenet]
-    kumux_output_stage_extend $gatenet $viax
+    kumux_output_stage_gate_strap $name $side $gatenet
 
     lassign $nets even odd
     set target [kumux_output_stage_track $even]

@@ -19,6 +19,8 @@ Features
   that carries no DC current
 * two class-A push-pull buffers, 10 to 20 pF each, settled within 2 mV in
   35 ns at 10 pF
+* a 40 MHz readout mode into 10 pF, selected by a static pin, settled within
+  2 mV in 17.5 ns
 * power-down between frames under 10 uA, wake-up from a trigger within 1 us,
   and a first frame after a wake that reads like an awake one
 * a synthesised sequencer on sky130_fd_sc_hd with make-before-break selects
@@ -46,8 +48,8 @@ The channels stand in one row, kumux_array: a dummy channel, channels 0 to 7,
 the reference channel, channels 8 to 15 and a second dummy, with both bus
 loads. The reference in the middle takes the mean offset of a linear gradient
 along the row. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um.
-The two buffers and the bias slice form kumux_core, the drawn part of the
-design (299.2 um by 128 um).
+The two buffers and the bias slice form kumux_core, drawn as one cell of
+299.2 um by 128 um.
 
 .. image:: kumux_core_layout.png
 
@@ -157,14 +159,14 @@ change only in reset or while asleep.
 .. image:: datasheet_timing.png
 
 The timing diagram is the awake frame of the frame bench at tt in the CI run
-of commit 2300cf5 (the second frame of that run), drawn by
+of commit a5082e6 (the second frame of that run, 20 MHz), drawn by
 scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
 shows its shape only and is not to scale.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 2300cf5, in which
+Every figure below comes from the clean-clone CI run of commit a5082e6, in which
 every row passed and kumux.toml, kumux_array.toml and kumux_core.toml ended
 SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
@@ -174,11 +176,14 @@ the kit cells of the routed sequencer from the kit's own layout, extracted the
 same way. "Controls from sources" means that the deck holds the extracted array
 and core without the sequencer, and drives smp, the selects and wake from
 sources at the times at which the sequencer drives them (its edges in the
-frame bench at tt); the inl and overload decks still read the first frame
-after a wake of a circuit that powers up asleep. The select overlap is the
-least over every handover of the frame bench's three frames. Active power is
-stated at tt and power-down current at ff_hot, where leakage is highest, and
-the offset at tt over ten mismatch samples.
+frame bench at tt); the inl, overload, wake and 40 MHz frame decks read the
+first frame after a wake of a circuit that powers up asleep, and the wake-up
+time counts from the trigger that the sequencer captures 25 ns before it
+raises wake. The select overlap is the least over every handover of the frame
+bench's three frames. Rows marked "40 MHz mode" run with fast high, a 25 ns
+clock where the deck has one, and 10 pF. Active power is stated at tt and
+power-down current at ff_hot, where leakage is highest, and the offset at tt
+over ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -193,30 +198,30 @@ the offset at tt over ten mismatch samples.
      - Source
    * - Settling within 2 mV, 0.4 V step, 10 pF
      - at most 35
-     - 16.23
-     - 17.95
-     - 15.17
+     - 16.52
+     - 18.33
+     - 15.41
      - ns
      - extracted array and core, controls from sources
    * - Settling within 2 mV, 0.4 V step, 20 pF
      - at most 25 (stretch)
-     - 15.53
-     - 17.35
-     - 14.39
+     - 15.84
+     - 17.82
+     - 14.7
      - ns
      - extracted array and core, controls from sources
    * - Frame read error at 20 MHz against a settled read
      - at most 2
-     - 0.07222
-     - 0.07936
-     - 0.09924
+     - 0.02525
+     - 0.07839
+     - 0.02372
      - mV
      - extracted array, core and kit cells
    * - Buffer phase margin, 20 pF
      - at least 55
-     - 74.12
-     - 75.33
-     - 73.55
+     - 74.91
+     - 76.45
+     - 74.17
      - deg
      - extracted core
    * - Output stage current at rest, signal buffer
@@ -228,23 +233,23 @@ the offset at tt over ten mismatch samples.
      - extracted core
    * - Wake-up to a first sample within 2 mV
      - at most 1000
-     - 210.9
-     - 230.7
-     - 193.2
+     - 205.4
+     - 226.5
+     - 190.7
      - ns
-     - extracted array, core and kit cells
+     - extracted array and core, controls from sources
    * - First frame after a wake against an awake frame
      - at most 2
-     - 0.9956
-     - 0.9068
-     - 1.132
+     - 0.8476
+     - 0.9168
+     - 1.211
      - mV
      - extracted array, core and kit cells
    * - Integral nonlinearity, evenly spaced frame
      - at most 0.5
-     - 0.4187
-     - 0.3209
-     - 0.3577
+     - 0.4138
+     - 0.3158
+     - 0.3569
      - % of span
      - extracted array and core, controls from sources
    * - Hold feedthrough, 100 kHz to 100 MHz
@@ -256,16 +261,16 @@ the offset at tt over ten mismatch samples.
      - extracted array and core
    * - Overload recovery of the next slot
      - at most 2
-     - 0.1807
-     - 0.1937
-     - 0.1795
+     - 0.1962
+     - 0.2038
+     - 0.1916
      - mV
      - extracted array and core, controls from sources
    * - Select overlap at the handover
      - at least 0.05
-     - 0.3476
-     - 0.5497
-     - 0.2084
+     - 0.3383
+     - 0.5552
+     - 0.2146
      - ns
      - extracted array, core and kit cells
    * - Follower slope at 1.1 V, the model's term
@@ -277,21 +282,70 @@ the offset at tt over ten mismatch samples.
      - extracted array, model fit
    * - Model settling against the transistors
      - at most 3
-     - 0.637
-     - 0.7317
-     - 0.6485
+     - 0.6829
+     - 0.8619
+     - 0.535
+     - ns
+     - model and extracted array and core
+   * - 40 MHz mode: settling within 2 mV, 0.4 V step, 10 pF
+     - at most 17.5
+     - 11.23
+     - 11.92
+     - 11.15
+     - ns
+     - extracted array and core, controls from sources
+   * - 40 MHz mode: frame read error against a settled read
+     - at most 2
+     - 0.329
+     - 0.3527
+     - 0.3825
+     - mV
+     - extracted array and core, controls from sources
+   * - 40 MHz mode: first frame after a wake against an awake frame
+     - at most 2
+     - 1.132
+     - 0.9742
+     - 1.238
+     - mV
+     - extracted array and core, controls from sources
+   * - 40 MHz mode: buffer phase margin, 10 pF
+     - at least 55
+     - 66.51
+     - 67.61
+     - 66.19
+     - deg
+     - extracted core
+   * - 40 MHz mode: output stage current at rest, signal buffer
+     - 0.975 to 2.025
+     - 1.524
+     - 1.363
+     - 1.707
+     - mA
+     - extracted core
+   * - 40 MHz mode: model settling against the transistors
+     - at most 1.5
+     - 0.378
+     - 0.5892
+     - 0.5437
      - ns
      - model and extracted array and core
    * - Channel offset sigma, 10 mismatch samples
      - at most 4
-     - 0.697 to 1.18
+     - 0.696 to 1.18
      -
      -
      - mV
      - extracted array and core
    * - Active power during readout
      - at most 12
-     - 9.066
+     - 9.06
+     -
+     -
+     - mW
+     - extracted array, core and kit cells
+   * - 40 MHz mode: active power during readout
+     - at most 10
+     - 9.191
      -
      -
      - mW
@@ -300,26 +354,122 @@ the offset at tt over ten mismatch samples.
      - at most 10
      -
      -
-     - 3.193
+     - 3.243
+     - uA
+     - extracted array, core and kit cells
+   * - Power-down current, 40 MHz clock, fast high
+     - at most 10
+     -
+     -
+     - 6.047
      - uA
      - extracted array, core and kit cells
 
-The sequencer, routed by the kit's stock OpenROAD flow, meets setup by
-2.97 ns and hold by 0.150 ns over its slow (ss, 100 C, 1.6 V) and fast
-(ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, with no routing
-violation and no cell of the flow's on the free-running clock. The benches
-simulate its final netlist. Its logic bench around the model counts 0
-failures and its reset test 0 unknown outputs on the RTL, on Yosys's netlist
-and on the flow's final netlist.
+Readout modes
+-------------
+
+The two modes share the channels, the bias and the sequencer's slot timing, so
+pedestal, offset and linearity are those of the 20 MHz mode in both. Worst and
+least figures are over the three corners, from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - 20 MHz (fast low)
+     - 40 MHz (fast high)
+     - Unit
+   * - Clock, slot
+     - 50
+     - 25
+     - ns
+   * - ADC sample after the select edge
+     - 35
+     - 17.5
+     - ns
+   * - Largest load on each output
+     - 20
+     - 10
+     - pF
+   * - Miller capacitance C1 + C2
+     - 6
+     - 3
+     - pF
+   * - Settling within 2 mV at 10 pF, worst
+     - 18.33
+     - 11.92
+     - ns
+   * - Frame read error against a settled read, worst
+     - 0.07839
+     - 0.3825
+     - mV
+   * - Phase margin, least (20 pF at 20 MHz, 10 pF at 40 MHz)
+     - 74.17
+     - 66.19
+     - deg
+   * - Active power during readout, tt
+     - 9.06
+     - 9.191
+     - mW
+   * - Energy a settled sample, tt
+     - 453
+     - 230
+     - pJ
+   * - Power-down current with the clock running, ff_hot
+     - 3.243
+     - 6.047
+     - uA
+   * - Lead-in after a wake (WAKE_CYCLES, WAKE_CYCLES_FAST)
+     - 12 clocks, 600
+     - 24 clocks, 600
+     - ns
+   * - First sample after the edge that captures the trigger
+     - 685
+     - 642.5
+     - ns
+   * - First frame after a wake against an awake frame, worst
+     - 1.211
+     - 1.238
+     - mV
+   * - Clock to smp, sel, sel_ref and wake, routed sequencer
+     - 0.51 to 3.30
+     - 0.51 to 3.30
+     - ns
+   * - Model settling against the transistors, worst
+     - 0.8619
+     - 0.5892
+     - ns
+
+The energy is the active power times the slot. The wake-up row of the table
+above (the buffers settled within 2 mV of an awake read) is measured at
+20 MHz; in the 40 MHz mode the first frame after a wake is held to the awake
+one by its own row. The clock-to-output delays are those of the routed
+sequencer timed at a 25 ns clock, 0.51 to 1.04 ns at its fast Liberty corner
+(ff, -40 C, 1.95 V) and 1.41 to 3.30 ns at its slow one (ss, 100 C, 1.6 V),
+against a bound of 0 to 5 ns from the launching edge that holds in both modes,
+so the ADC's sample comes before the next edge moves a select. The 20 MHz
+mode's settling moved by about 0.4 ns with the switch in series with each
+second Miller unit (18.33 ns at ss_cold against 17.95 ns in the CI run of
+commit 2300cf5).
+
+The sequencer, routed by the kit's stock OpenROAD flow and timed at a 25 ns
+clock, meets setup by 1.70 ns and hold by 0.148 ns over its slow and fast
+Liberty corners with a 5 % derate, with no routing violation and no cell of
+the flow's on the free-running clock. The benches simulate its final netlist.
+Its logic bench around the model counts 0 failures and its reset test 0
+unknown outputs on the RTL, on Yosys's netlist and on the flow's final
+netlist, at 20 and 40 MHz.
 
 Typical curves
 --------------
 
 The curves are drawn by scripts/datasheet_plots.py from the run folders of the
-CI run of commit 2300cf5: settling from the settle bench (the rising step of
-slot 2 at 10 and 20 pF), the INL residual from the inl bench, wake-up from both
-runs of the wake bench (buses starting at vss and at vdd), and the loop gain
-of the extracted signal buffer from the stability bench of kumux_core alone.
+CI run of commit a5082e6: settling from the settle bench (the rising step of
+slot 2 at 10 and 20 pF, 20 MHz mode), the INL residual from the inl bench,
+wake-up from both runs of the wake bench (buses starting at vss and at vdd,
+controls from sources), and the loop gain of the extracted signal buffer from
+the stability bench of kumux_core alone (20 MHz mode, 20 pF).
 
 .. image:: datasheet_settling.png
 
@@ -355,13 +505,16 @@ parameter at a corner from short block simulations (DC sweeps of a channel
 with its bus load and of the core, a hold run, a large and a small step of the
 core alone, and a start-up), so no fitted numbers are stored.
 
-The model bench runs that fit and compares the model's settling time with
-that of the transistors on the same step (two channels, the reference, the
-bus loads and the extracted core, driven by sources with 1 ns edges). The
-difference is 0.64 ns at tt, 0.73 ns at ss_cold and 0.65 ns at ff_hot
-(CI run of commit 2300cf5), against a limit of 3 ns. The model's INL on the
+The buffer's parameters (slew rates, pole pair, wake time and static curve)
+are fitted in each mode, and the model's fast input picks the set. The model
+bench runs that fit and compares the model's settling time with that of the
+transistors on the same step (two channels, the reference, the bus loads and
+the extracted core, driven by sources with 1 ns edges), once in each mode. The
+difference is 0.68 ns at tt, 0.86 ns at ss_cold and 0.53 ns at ff_hot at
+20 MHz, against a limit of 3 ns, and 0.38, 0.59 and 0.54 ns in the 40 MHz
+mode, against 1.5 ns (CI run of commit a5082e6). The model's INL on the
 evenly spaced frame was 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %
-in the CI run of commit 04f2b8d (0.32 to 0.42 % on the drawn array now),
+in the CI run of commit 04f2b8d (0.32 to 0.41 % on the drawn array now),
 because its pedestal is a straight line. The model's long records (model
 figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)
 give a static INL of 0.134, 0.158 and 0.128 % at tt, ss_cold and ff_hot, and
@@ -405,8 +558,10 @@ two error amplifiers with split Miller compensation (section 2 of that paper).
      - Iq must not follow the amplifiers' offsets, and the power budget of one
        1.8 V supply
    * - Miller capacitors of 1 pF each for 10 pF
-     - 3 pF each with a series nulling resistor, for up to 20 pF
-     - phase margin at 20 pF over the corners
+     - 3 pF each with a series nulling resistor, for up to 20 pF, and one
+       1.5 pF unit of each switched out for 40 MHz into 10 pF
+     - phase margin at 20 pF over the corners, and twice the bandwidth where
+       the load is at most 10 pF
    * - always powered
      - power-down between frames and wake on the trigger
      - the readout chip's average power between trigger bursts

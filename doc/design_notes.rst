@@ -537,3 +537,28 @@ Planted circuit fault behind the schematic
    Its hunks were written again against the new files. On a patched copy
    ``signoff extract`` still matched the layout to the schematic, and the
    next run caught the fault by core_phase_margin at 16.2 to 17.4 degrees.
+
+CI budget with the 40 MHz rows
+   The 40 MHz rows were estimated at about 40 CPU minutes, and the clean-clone
+   CI run of commit 2300cf5 had already used 165 of the 180 allowed. The
+   wake bench, which held the whole circuit with the sequencer, took 41.6 of
+   them. Its row needs the wake of the analogue blocks, not the flops, so the
+   deck now drives the extracted array and core from sources at the
+   sequencer's own times, as inl and overload do: wake rises 25 ns after the
+   trigger, at the capturing edge, and the frames follow at the sequencer's
+   clock counts. The sources of all four decks that need a wake (inl,
+   overload, wake and frame_fast) come from one include,
+   benches/frame_sources.spice, typed by scripts/frame_sources.py: a frame
+   after a wake, an awake frame after the least tracking of two clocks, and a
+   re-read with slow slots. Moved onto that include, the inl deck's reads at
+   tt stayed within 0.003 mV on the schematic (``signoff sim`` at commit
+   58af217 and after). The wake bench read 205.4, 226.5 and 190.7 ns at tt,
+   ss_cold and ff_hot against 210.9, 230.7 and 193.2 ns with the sequencer
+   (CI runs of commits a5082e6 and 2300cf5). The sources' edges are the
+   sequencer's at tt, so its own delays at the other corners, a few
+   nanoseconds, are no longer in the row; the frame, power_fast and powerdown
+   benches still wake the whole circuit from a trigger.
+   It took 6.7 CPU minutes against 41.6. The 40 MHz frame likewise runs from
+   sources at every corner, and only power_fast, whose row is at tt, holds
+   the sequencer at 40 MHz. The run of commit a5082e6 used 172.1 CPU minutes,
+   under 180 and above the 150 aimed at.

@@ -277,8 +277,7 @@ mode, a CPU budget for CI and a rule for triggers at the end of a frame. The
 built circuit (netlists, the sequencer's RTL, the flow's timing report and the
 clean-clone CI run of commit 1bf3008) was run on cases that its benches did
 not hold. The entries below cover the sequencer, the array as one schematic
-cell and the CI budget. DR19 and DR20 concern the 40 MHz mode, which is not
-built yet, and stand in signoff/pending.
+cell and the CI budget. DR19 and DR20 concern the 40 MHz mode, built since.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +345,55 @@ built yet, and stand in signoff/pending.
        -105.7 dB at the three corners, and fault_circuit_model caught by
        follower_gain at 0.860 to 0.863 against at least 0.95. The array's
        layout key comes with its layout.
+   * - DR19
+     - major
+     - The flow's SDC gave every output an external delay of 40 % of the
+       period. wake's path from the trigger latch took 3.34 ns at the slow
+       corner, so at a 25 ns clock its budget of 2.5 ns would have failed
+       setup by about 0.8 ns, and nothing bounded the delay of the outputs
+       that no flop receives.
+     - The flow runs a 25 ns clock. smp, the selects, sel_ref and wake are
+       bounded by a clock-to-output delay of their own, 0 to 5 ns from the
+       launching edge, so the ADC's sample 17.5 ns after a select edge comes
+       before the next edge moves any of them; valid, busy and token_out keep
+       the external delay, and fast, which changes only in reset or asleep,
+       is a false path. flow/output_timing.tcl times the final netlist again
+       at both corners and fails unless every such output is constrained.
+     - The flow bench prints its worst paths at 25 ns and the figures
+       clock_to_output_max_ns and clock_to_output_min_ns, with rows of the
+       project's own (at most 5 ns at the slow corner, at least 0 ns at the
+       fast one). In the clean-clone CI run of commit a5082e6, SIGNOFF PASS:
+       setup slack 1.70 ns (wake_reg to wake at the slow corner), hold slack
+       0.148 ns, no routing violation, clock to output 1.41 to 3.30 ns at the
+       slow corner and 0.51 to 1.04 ns at the fast one. The path that the
+       review timed at 3.34 ns took about 1.8 ns at commit 58af217 in a
+       timing run of the final netlist made here, so the old external delay
+       would have passed by about 0.7 ns; the bound was put in all the same,
+       because it states what the analogue blocks need.
+   * - DR20
+     - major
+     - With one Miller unit of each pair switched out, the output devices'
+       gate capacitance and the error amplifiers' mirror poles do not scale,
+       so the margin falls from the 20 MHz mode's 73 to 76 degrees. Tying the
+       free plate of a unit to a rail would add 1.5 pF to each output gate.
+       No row tested the margin with fast high.
+     - Unit B of each pair sits on its own bottom-plate node behind an nfet
+       switch of 20/0.15 in series with the nulling resistor; with fast high
+       that switch opens and a small switch shorts the free plate to its own
+       gate, so C1 + C2 is 3 pF, 0.3 of 10 pF. No bias changes. Both are drawn
+       in the core (layout/kumux_output_stage.tcl).
+     - Rows phase_margin_fast (at least 55 degrees at 10 pF with fast high)
+       and buffer_iq_fast on the extracted core at every corner. ``make
+       core-mismatch`` (``records/core_mismatch.txt``, commit 5fddb76) runs
+       the same samples in both modes: the sample with the lowest Iq of the
+       signal buffer has 64.78, 65.53 and 64.81 degrees with fast high at
+       tt, ss_cold and ff_hot, and the least of the 30 is 64.48 degrees.
+       In the clean-clone CI run of commit a5082e6, SIGNOFF PASS on all three
+       configurations: phase_margin_fast 66.19 to 67.61 degrees, Iq the same
+       in both modes (1.36 to 1.71 mA), settling_fast 11.15 to 11.92 ns
+       against 17.5 ns, and core_phase_margin at 20 pF 74.17 to 76.45
+       degrees; the planted fault_circuit, rewritten for the split bottom
+       plates, was caught at 16.2 to 17.4 degrees.
    * - DR21
      - major
      - The CI budget of 150 CPU minutes started from the wrong baseline. Runs
@@ -372,7 +420,11 @@ built yet, and stand in signoff/pending.
        about 297 s each for the old deck), and sigma_mv read 0.56 to 1.23 mV.
        With the drawn array: the clean-clone CI run of commit 2300cf5, 46 min
        36 s on 8 cores and 165.0 CPU minutes, every row met and SIGNOFF PASS
-       on all three configurations. The README gives each bench's share.
+       on all three configurations. With the 40 MHz rows (about 45 CPU
+       minutes) the wake deck also drives the array and core from sources,
+       6.7 CPU minutes against 41.6: the clean-clone CI run of commit a5082e6,
+       58 min 8 s and 172.1 CPU minutes, SIGNOFF PASS on all three. The
+       README gives each bench's share.
    * - DR22
      - minor
      - Eleven whole-circuit runs at once at 2 GB each took 22 of the 24 GB,
@@ -383,7 +435,10 @@ built yet, and stand in signoff/pending.
        about 30 % more CPU time each.
      - The clean-clone CI run of commit 04f2b8d: the largest process peaked
        at 2.07 GB resident (a whole-circuit ngspice run), and an offset sample
-       at 0.91 GB, stated in the README.
+       at 0.91 GB, stated in the README. With the drawn array and the kit
+       cells extracted a whole-circuit run peaks at 2.40 GiB (2,517,056 KiB in
+       the run of commit a5082e6), which is 2.58 GB in units of 10^9 bytes
+       and stands in signoff/pending.
 
 Once the array was drawn, DR17 and DR18 were run again on it. LVS of the
 drawn array (signoff/kumux_array.toml) matches a schematic with no well

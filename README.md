@@ -110,7 +110,7 @@ kumux_core, both buffers and the bias slice, is drawn by Magic Tcl scripts on th
 
 ![Drawn core](doc/kumux_core_layout.png)
 
-The bias slice sits in the middle and the signal and reference buffers are mirrored about it, so both see the same bias wiring. In each buffer the two error amplifiers stand side by side in the same orientation above the output stage. Each amplifier's input pair is a common centroid of two rows (ABBA, then BAAB) with a dummy finger at each end, in its own n-well tied to the tail and ringed by its tap. The mirrors are interdigitated with dummies at the ends, each replica sits at the edge of its output device with the same finger width and length, and each 3 pF Miller capacitor is two cap_mim_m3_1 units of 27.3 um, as in the schematic. The second unit of each pair has its own bottom-plate node, reached through the 40 MHz mode's series switch (two nfet halves of 10/0.15 in the empty east part of the output stage) beside a small switch that shorts that plate to its gate, and fast crosses the bias slice on metal3 to a pin on the north edge. The sense and feedback pins face the channels (north) and the outputs and output-stage supply pins face the pads (south). The picture was drawn by `make layout-png` (scripts/layout_png.py with KLayout's Python module) from the GDS built at the commit that follows a5082e6, whose geometry is that of a5082e6.
+The bias slice sits in the middle and the signal and reference buffers are mirrored about it, so both see the same bias wiring. In each buffer the two error amplifiers stand side by side in the same orientation above the output stage. Each amplifier's input pair is a common centroid of two rows (ABBA, then BAAB) with a dummy finger at each end, in its own n-well tied to the tail and ringed by its tap. The mirrors are interdigitated with dummies at the ends, each replica sits at the edge of its output device with the same finger width and length, and each 3 pF Miller capacitor is two cap_mim_m3_1 units of 27.3 um, as in the schematic. The second unit of each pair has its own bottom-plate node, reached through the 40 MHz mode's series switch (two nfet halves of 10/0.15 in the empty east part of the output stage) beside a small switch that shorts that plate to its gate, and fast crosses the bias slice on metal3 to a pin on the north edge. The sense and feedback pins face the channels (north) and the outputs and output-stage supply pins face the pads (south). The picture was drawn by `make layout-png` (scripts/layout_png.py with KLayout's Python module) from the GDS built at commit 22a04a3, whose geometry is that of a5082e6.
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/) from Yosys's gate netlist: 67.5 um by 67.5 um, with dont_touch on the sixteen select delay gates, the select OR gates, the output drivers and the clock gate, which the flow would otherwise remove. The flow adds cells of its own (the gated clock's tree and clock loads, placement and hold buffers, a resized flop), so the build runs it once ahead of every bench and the benches simulate its final netlist of 168 cells, typed as kit-cell SPICE by scripts/verilog_to_spice.py in Yosys's port order. Clock tree synthesis is given the gated clock alone: the free-running clock reaches only the reset synchroniser, the trigger capture, the trigger latch and the clock gate, and a buffer toggling on it at 20 MHz would draw about 1.5 uA in power-down at ff_hot. The flow bench counts the cells between clk and those clock pins (none). The block is timed at a 25 ns clock, the 40 MHz mode's, with a 5 % derate at its slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners. smp, the selects, sel_ref and wake, which no flop receives, are bounded by a clock-to-output delay of their own, 0 to 5 ns, so the ADC's sample 17.5 ns after a select edge comes before the next edge moves any of them; valid, busy and token_out keep an external delay of 40 % of the period, and fast is a false path. In the CI run of commit a5082e6 the routed block met setup by 1.70 ns (wake_reg to wake, slow corner) and hold by 0.148 ns, with no routing violation, and those outputs left the clock edge 1.41 to 3.30 ns after it at the slow corner and 0.51 to 1.04 ns at the fast one. The picture was drawn by scripts/layout_png.py --routed (the plot step of `make flow-png`) from the routed GDS of the build's flow run at commit e7676d3, whose final netlist is the one of the CI run.
 

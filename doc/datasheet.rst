@@ -78,8 +78,8 @@ Pins
      - buffer outputs, 10 to 20 pF each
    * - iref
      - input
-     - 10 uA into the pin
-     - bias reference, to be switched off by the system while wake is low
+     - 10 uA into the pin, switched with wake on the chip at the pin
+     - bias reference, off while wake is low
    * - clk
      - input
      - 1.8 V CMOS, 20 MHz, or 40 MHz with fast high
@@ -146,6 +146,10 @@ that captures the next trigger raises wake, one clock ahead of the hold, so the
 followers are biased while the hold capacitors still track. The hold then comes
 at the next edge as in an awake frame, and slot 0 starts WAKE_CYCLES clocks
 (12, 600 ns) after the hold. The system must switch iref with wake.
+The wake-up figures hold for a current switched at the pin, with no
+capacitance on iref beyond the pin's own. Any capacitance added on iref is
+charged by the 10 uA at every wake and delays the wake-up, and once the
+wake-up passes the 600 ns lead-in the first frame after a wake reads wrong.
 
 With fast high the readout runs at 40 MHz into at most 10 pF. Each slot lasts
 25 ns, and the ADC samples 17.5 ns after the select edge, the same 70 % of the
@@ -237,7 +241,8 @@ over ten mismatch samples.
      - 226.5
      - 190.7
      - ns
-     - extracted array and core, controls from sources
+     - extracted array and core, controls from sources, 10 uA switched with
+       wake at the iref pin
    * - First frame after a wake against an awake frame
      - at most 2
      - 0.8476

@@ -526,3 +526,21 @@ the later work, which are not built yet.
        (trig, sleep, smp, sel) that lacked their devices. The macro's LVS is
        not built and stands in signoff/pending.
 
+Findings on the signed-off circuit
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - minor
+     - Capacitance on iref, charged by 10 uA at each wake, can delay
+       wake-up past the 600 ns lead-in, and the first frame reads wrong.
+     - The documents state the condition.
+     - None. The wake bench switches iref at the pin.

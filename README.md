@@ -80,7 +80,7 @@ The plot shows out_sig minus out_ref over the alternating frame at 20 MHz into 1
 | in0 to in15 | input | 0.9 to 1.3 V, 1 kOhm source | shaper outputs |
 | in_ref | input | shaper baseline | reference channel input |
 | out_sig, out_ref | output | about 0.23 to 0.72 V | buffer outputs, 10 to 20 pF each |
-| iref | input | 10 uA into the pin | bench reference current, to be gated off while asleep |
+| iref | input | 10 uA into the pin, switched with wake on the chip at the pin | bench reference current, off while asleep |
 | clk | input | 1.8 V CMOS, 20 MHz, or 40 MHz with fast high | readout clock |
 | rst_n | input | 1.8 V CMOS | asynchronous reset, synchronous release |
 | trig | input | 1.8 V CMOS, one clock wide | hold all channels and read one frame |

@@ -583,6 +583,14 @@ foreach kumux_channel_name {vss_driver vss_sample vss_select} {
     kumux_via2 17.9 $kumux_channel_y
 }
 
+# screens between sel, which runs up the east edge, and the hold plates and hold line of the
+# channel to the east: an m3 cover joined to the bottom plates and an m2 vss line along the
+# west edge. sel_ref stays high through a frame, and without them it offsets the two channels
+# beside the reference
+kumux_rect metal3 18.83 1.0 19.85 70.3
+kumux_rect metal2 0.2 1.0 0.6 70.0
+kumux_via1 0.4 [kumux_channel_rail_y vss_sample]
+
 # vdda rails joined up the east side
 set kumux_channel_x0 18.5
 set kumux_channel_ys {}

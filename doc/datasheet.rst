@@ -48,6 +48,8 @@ The channels stand in one row, kumux_array: a dummy channel, channels 0 to 7,
 the reference channel, channels 8 to 15 and a second dummy, with both bus
 loads. The reference in the middle takes the mean offset of a linear gradient
 along the row. Each hold capacitor is four cap_mim_m3_1 units of 15.8 um.
+Each channel's sel line is screened from the hold capacitors and hold line of
+the channel beside it, because sel_ref stays high through a frame.
 The two buffers and the bias slice form kumux_core, drawn as one cell of
 299.2 um by 128 um.
 
@@ -163,16 +165,16 @@ change only in reset or while asleep.
 .. image:: datasheet_timing.png
 
 The timing diagram is the awake frame of the frame bench at tt in the CI run
-of commit a5082e6 (the second frame of that run, 20 MHz), drawn by
+of commit d9166a4 (the second frame of that run, 20 MHz), drawn by
 scripts/datasheet_plots.py from its raw file. The out_sig - out_ref trace
 shows its shape only and is not to scale.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit a5082e6, in which
-every row passed and kumux.toml, kumux_array.toml and kumux_core.toml ended
-SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
+Every figure below comes from the clean-clone CI run of commit d9166a4, in which
+every row passed and kumux.toml, kumux_array.toml, kumux_core.toml and
+kumux_slow_hot.toml ended SIGNOFF PASS. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -20 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C,
 resistors and capacitors low). "Extracted" means simulated from the Magic
 extraction of the drawn kumux_array and kumux_core, capacitance only, and for
@@ -202,23 +204,23 @@ over ten mismatch samples.
      - Source
    * - Settling within 2 mV, 0.4 V step, 10 pF
      - at most 35
-     - 16.52
-     - 18.33
-     - 15.41
+     - 16.51
+     - 18.36
+     - 15.39
      - ns
      - extracted array and core, controls from sources
    * - Settling within 2 mV, 0.4 V step, 20 pF
      - at most 25 (stretch)
-     - 15.84
-     - 17.82
+     - 15.85
+     - 17.81
      - 14.7
      - ns
      - extracted array and core, controls from sources
    * - Frame read error at 20 MHz against a settled read
      - at most 2
-     - 0.02525
-     - 0.07839
-     - 0.02372
+     - 0.02432
+     - 0.1052
+     - 0.04299
      - mV
      - extracted array, core and kit cells
    * - Buffer phase margin, 20 pF
@@ -237,45 +239,45 @@ over ten mismatch samples.
      - extracted core
    * - Wake-up to a first sample within 2 mV
      - at most 1000
-     - 205.4
-     - 226.5
-     - 190.7
+     - 205.6
+     - 226.7
+     - 190.9
      - ns
      - extracted array and core, controls from sources, 10 uA switched with
        wake at the iref pin
    * - First frame after a wake against an awake frame
      - at most 2
-     - 0.8476
-     - 0.9168
-     - 1.211
+     - 0.856
+     - 0.9222
+     - 1.205
      - mV
      - extracted array, core and kit cells
    * - Integral nonlinearity, evenly spaced frame
      - at most 0.5
-     - 0.4138
-     - 0.3158
-     - 0.3569
+     - 0.3415
+     - 0.2739
+     - 0.2791
      - % of span
      - extracted array and core, controls from sources
    * - Hold feedthrough, 100 kHz to 100 MHz
      - at most -60 (stretch)
-     - -61.61
-     - -62.56
+     - -61.62
+     - -62.57
      - -60.6
      - dB
      - extracted array and core
    * - Overload recovery of the next slot
      - at most 2
-     - 0.1962
-     - 0.2038
-     - 0.1916
+     - 0.1334
+     - 0.1505
+     - 0.1444
      - mV
      - extracted array and core, controls from sources
    * - Select overlap at the handover
      - at least 0.05
-     - 0.3383
-     - 0.5552
-     - 0.2146
+     - 0.3188
+     - 0.542
+     - 0.2054
      - ns
      - extracted array, core and kit cells
    * - Follower slope at 1.1 V, the model's term
@@ -287,30 +289,30 @@ over ten mismatch samples.
      - extracted array, model fit
    * - Model settling against the transistors
      - at most 3
-     - 0.6829
-     - 0.8619
-     - 0.535
+     - 0.6777
+     - 0.852
+     - 0.5553
      - ns
      - model and extracted array and core
    * - 40 MHz mode: settling within 2 mV, 0.4 V step, 10 pF
      - at most 17.5
-     - 11.23
-     - 11.92
+     - 11.22
+     - 11.9
      - 11.15
      - ns
      - extracted array and core, controls from sources
    * - 40 MHz mode: frame read error against a settled read
      - at most 2
-     - 0.329
-     - 0.3527
-     - 0.3825
+     - 0.328
+     - 0.32
+     - 0.369
      - mV
      - extracted array and core, controls from sources
    * - 40 MHz mode: first frame after a wake against an awake frame
      - at most 2
-     - 1.132
-     - 0.9742
-     - 1.238
+     - 1.168
+     - 0.8449
+     - 1.229
      - mV
      - extracted array and core, controls from sources
    * - 40 MHz mode: buffer phase margin, 10 pF
@@ -329,21 +331,21 @@ over ten mismatch samples.
      - extracted core
    * - 40 MHz mode: model settling against the transistors
      - at most 1.5
-     - 0.378
-     - 0.5892
-     - 0.5437
+     - 0.3584
+     - 0.588
+     - 0.5039
      - ns
      - model and extracted array and core
    * - Channel offset sigma, 10 mismatch samples
      - at most 4
-     - 0.696 to 1.18
+     - 0.709 to 1.18
      -
      -
      - mV
      - extracted array and core
    * - Active power during readout
      - at most 12
-     - 9.06
+     - 9.061
      -
      -
      - mW
@@ -369,6 +371,11 @@ over ten mismatch samples.
      - 6.047
      - uA
      - extracted array, core and kit cells
+
+The INL row also holds at ss, 1.7 V, 85 C with resistors and capacitors low,
+a crossing of the specification's ranges that the three corners do not reach:
+0.4648 % of span in the same run (signoff/kumux_slow_hot.toml, extracted array
+and core, controls from sources).
 
 Readout modes
 -------------
@@ -402,19 +409,19 @@ least figures are over the three corners, from the same CI run.
      - 3
      - pF
    * - Settling within 2 mV at 10 pF, worst
-     - 18.33
-     - 11.92
+     - 18.36
+     - 11.9
      - ns
    * - Frame read error against a settled read, worst
-     - 0.07839
-     - 0.3825
+     - 0.1052
+     - 0.369
      - mV
    * - Phase margin, least (20 pF at 20 MHz, 10 pF at 40 MHz)
      - 74.17
      - 66.19
      - deg
    * - Active power during readout, tt
-     - 9.06
+     - 9.061
      - 9.191
      - mW
    * - Energy a settled sample, tt
@@ -434,16 +441,16 @@ least figures are over the three corners, from the same CI run.
      - 642.5
      - ns
    * - First frame after a wake against an awake frame, worst
-     - 1.211
-     - 1.238
+     - 1.205
+     - 1.229
      - mV
    * - Clock to smp, sel, sel_ref and wake, routed sequencer
      - 0.51 to 3.30
      - 0.51 to 3.30
      - ns
    * - Model settling against the transistors, worst
-     - 0.8619
-     - 0.5892
+     - 0.852
+     - 0.588
      - ns
 
 The energy is the active power times the slot. The wake-up row of the table
@@ -455,8 +462,8 @@ sequencer timed at a 25 ns clock, 0.51 to 1.04 ns at its fast Liberty corner
 against a bound of 0 to 5 ns from the launching edge that holds in both modes,
 so the ADC's sample comes before the next edge moves a select. The 20 MHz
 mode's settling moved by about 0.4 ns with the switch in series with each
-second Miller unit (18.33 ns at ss_cold against 17.95 ns in the CI run of
-commit 2300cf5).
+second Miller unit (18.33 ns at ss_cold in the CI run of commit a5082e6
+against 17.95 ns in that of commit 2300cf5).
 
 The sequencer, routed by the kit's stock OpenROAD flow and timed at a 25 ns
 clock, meets setup by 1.70 ns and hold by 0.148 ns over its slow and fast
@@ -470,7 +477,7 @@ Typical curves
 --------------
 
 The curves are drawn by scripts/datasheet_plots.py from the run folders of the
-CI run of commit a5082e6: settling from the settle bench (the rising step of
+CI run of commit d9166a4: settling from the settle bench (the rising step of
 slot 2 at 10 and 20 pF, 20 MHz mode), the INL residual from the inl bench,
 wake-up from both runs of the wake bench (buses starting at vss and at vdd,
 controls from sources), and the loop gain of the extracted signal buffer from
@@ -515,11 +522,12 @@ are fitted in each mode, and the model's fast input picks the set. The model
 bench runs that fit and compares the model's settling time with that of the
 transistors on the same step (two channels, the reference, the bus loads and
 the extracted core, driven by sources with 1 ns edges), once in each mode. The
-difference is 0.68 ns at tt, 0.86 ns at ss_cold and 0.53 ns at ff_hot at
-20 MHz, against a limit of 3 ns, and 0.38, 0.59 and 0.54 ns in the 40 MHz
-mode, against 1.5 ns (CI run of commit a5082e6). The model's INL on the
+difference is 0.68 ns at tt, 0.85 ns at ss_cold and 0.56 ns at ff_hot at
+20 MHz, against a limit of 3 ns, and 0.36, 0.59 and 0.50 ns in the 40 MHz
+mode, against 1.5 ns (CI run of commit d9166a4). The model's INL on the
 evenly spaced frame was 0.13 to 0.16 % beside the transistors' 0.26 to 0.33 %
-in the CI run of commit 04f2b8d (0.32 to 0.41 % on the drawn array now),
+in the CI run of commit 04f2b8d (0.27 to 0.34 % on the drawn array in that
+of commit d9166a4),
 because its pedestal is a straight line. The model's long records (model
 figures, ``make model-linearity`` and ``make model-frames``, commit 7ce313e)
 give a static INL of 0.134, 0.158 and 0.128 % at tt, ss_cold and ff_hot, and

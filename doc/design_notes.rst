@@ -500,24 +500,36 @@ Planted follower fault that the drawn channel did not carry
    its row runs. On a patched copy LVS of kumux_array matched and bench
    follower read 0.862 at tt (``signoff sim``), against 0.982 on the product.
 
-INL margin on the drawn array
-   The CI run of commit a6deba9 read the INL row at 0.32 to 0.41 % against
-   0.5 %, where the table of commit 78f82e1 had 0.26 to 0.33 % on the
-   schematic, so the margin at tt fell from 0.17 to 0.09 % of span. Three
-   runs of the inl bench at tt with ``signoff sim`` narrowed it down. With the
-   kit cells back on the kit's SPICE it read 0.424 %, and with the sample
-   switch contacted over its whole width 0.410 %, so neither the kit cells'
-   extraction nor the switch contacts caused it. The schematic array with the
-   extracted bus totals as lumped capacitors (238, 261, 130 and 62 fF) read
-   0.328 %, so the buses' load and its imbalance between the signal and
-   reference pairs did not either. The rise comes with the extracted channel
-   itself. Its hold node carries 124 fF of wiring, most of it to vss, and
-   6.3 fF to the follower's source. Which of these makes the first frame
-   after a wake depend on the level was not found in these runs. The runs
-   of the entry "CI over its CPU budget with the drawn array" rule out the
-   simulator's tolerance: at tt the figure
-   read 0.409 to 0.415 % at trtol 1 and 2 with steps of 1 and 2 ns, and
-   0.419 % with the controls from sources (CI run of commit 2300cf5).
+INL steps beside the reference channel
+   The drawn array raised the INL row from 0.26 to 0.33 % on the schematic
+   (table of commit 78f82e1) to 0.32 to 0.41 % (CI run of commit a6deba9),
+   and the inl bench at ss, 1.7 V, 85 C with resistors and capacitors low, a
+   crossing of the specification's ranges that no configuration ran, read
+   0.537 % against the limit of 0.5 % (``signoff run
+   signoff/kumux_slow_hot.toml`` at commit d5be314). Its residuals against
+   the end-point line were a bow, deepest in the middle of the range, with
+   channel 7 0.27 mV below it and channel 8 0.30 mV above it, the two
+   channels beside the reference. Runs at tt had already ruled out the kit
+   cells' extraction, the sample switch's contacts, the buses' load and the
+   simulator's tolerance. The extraction of the array (``signoff extract``
+   of kumux_array) showed the cause: every hold node coupled 0.366 fF to the
+   sel line of the channel to its west, which runs up that channel's east
+   edge 0.7 um outside the cell, about 0.16 fF of it through the gap between
+   two channels' bottom plates to the hold capacitors' metal4 and about
+   0.21 fF across to the metal2 hold line (one screen drawn at a time). For
+   a signal channel that line is the select of the slot before, which has
+   fallen again when the channel is read. For channel 8 it is sel_ref, which
+   rises one clock after the hold and stays high through the frame, so
+   channel 8 read high, and the reference's own hold took the same kick from
+   sel7 during slot 7, so channel 7 read low. Each channel now has a metal3
+   cover over its sel line, joined to the bottom plates, and a metal2 vss
+   line along its west edge, and no hold node couples to another channel's
+   sel line (under 0.005 fF). The crossing then read 0.465 %, a smooth bow
+   with its deepest residual 1.79 mV at channel 6, in the CI run of commit
+   d9166a4, against 0.429 % with the schematic array and core (``signoff
+   sim --schematic`` at that commit), and the row inl_slow_hot holds it in
+   CI. The same CI run read the INL row at 0.27 to 0.34 % at tt, ss_cold and
+   ff_hot.
 
 Two-finger switches with a gate contact on the rail side
    The series switches of the 40 MHz mode (XS1 and XS2, 20/0.15 in two

@@ -423,7 +423,9 @@ cell and the CI budget. DR19 and DR20 concern the 40 MHz mode, built since.
        on all three configurations. With the 40 MHz rows (about 45 CPU
        minutes) the wake deck also drives the array and core from sources,
        6.7 CPU minutes against 41.6: the clean-clone CI run of commit a5082e6,
-       58 min 8 s and 172.1 CPU minutes, SIGNOFF PASS on all three. The
+       58 min 8 s and 172.1 CPU minutes, SIGNOFF PASS on all three. With
+       the screened channel: the clean-clone CI run of commit d9166a4,
+       40 min 56 s and 117.6 CPU minutes, SIGNOFF PASS on all four. The
        README gives each bench's share.
    * - DR22
      - minor
@@ -544,3 +546,10 @@ Findings on the signed-off circuit
        wake-up past the 600 ns lead-in, and the first frame reads wrong.
      - The documents state the condition.
      - None. The wake bench switches iref at the pin.
+   * - F2
+     - minor
+     - INL 0.537 % at ss, 1.7 V, 85 C, passives low: hold nodes coupled
+       0.37 fF to the neighbouring sel line, and sel_ref stays high through
+       a frame.
+     - Metal3 and metal2 screens along each sel line.
+     - Row inl_slow_hot.

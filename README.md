@@ -28,7 +28,7 @@ kumux_array holds the channels in one row at one pitch: a dummy channel, signal 
 
 ## Results
 
-The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit d9166a4 (empty HOME, shared/ beside it, 8 cores). Every simulated cell is extracted: kumux_array and kumux_core from their Magic extractions (capacitance only) and the routed sequencer's kit cells from the kit's own layout, extracted the same way, so every row reads "met". The frame, power_fast and powerdown benches hold the whole circuit with the sequencer. The settle, inl, overload, wake and frame_fast benches hold the extracted array and core without it, and drive smp, the selects and wake from sources at the times at which the sequencer drives them (benches/frame_sources.spice, typed by scripts/frame_sources.py); inl, overload, wake and frame_fast read the first frame after a wake of a circuit that powers up asleep, and wake's time counts from the trigger that the sequencer captures 25 ns before it raises wake. The select overlap, which needs the sequencer's transistors, is the least over every handover of the frame bench. The 40 MHz rows run with fast high: settle and stability with `at` set to 10 pF and fast, frame_fast at a 25 ns clock with a lead-in of 24 clocks, power_fast on the whole circuit at tt, and powerdown with its clock raised to 40 MHz and fast high for its second microsecond of sleep. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner in both modes and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus at 20 and 40 MHz, and the flow bench routes the sequencer with the kit's stock OpenROAD flow at a 25 ns clock. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The rows from "First read after wake" on are the project's own. kumux.toml ended SIGNOFF PASS: fault_circuit_model, the follower's body planted on vss in the drawn channel and its schematic, was caught by follower_gain at 0.861 to 0.862, and fault_logic by logic_bench with 4758 failed checks. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS (DRC and LVS clean, phase margin of the extracted signal buffer 74.17 to 76.45 degrees at 20 pF, Iq 1.36 to 1.71 mA, fault_layout caught by LVS and fault_circuit by core_phase_margin at 16.2 to 17.4 degrees), and `signoff run signoff/kumux_array.toml` ended SIGNOFF PASS: DRC and LVS clean, array_offset_sigma 0.87 to 1.43 mV over the ten samples against 4 mV, and fault_array_layout caught by LVS. `signoff run signoff/kumux_slow_hot.toml` ended SIGNOFF PASS with inl_slow_hot at 0.465 % (below). The extracted buses carry 238 fF (force_sig), 261 fF (sense_sig), 130 fF (force_ref) and 62 fF (sense_ref) of wiring, as extracted at commit a6deba9, against the 80 fF a bus once estimated. The commits that follow the CI run change only documents and plots.
+The figures below come from `signoff run signoff/kumux.toml` as `.ci/run` ran it on a clean clone of commit d9166a4 (empty HOME, shared/ beside it, 8 cores). Every simulated cell is extracted: kumux_array and kumux_core from their Magic extractions (capacitance only) and the routed sequencer's kit cells from the kit's own layout, extracted the same way, so every row reads "met". The frame, power_fast and powerdown benches hold the whole circuit with the sequencer. The settle, inl, overload, wake and frame_fast benches hold the extracted array and core without it, and drive smp, the selects and wake from sources at the times at which the sequencer drives them (benches/frame_sources.spice, typed by scripts/frame_sources.py); inl, overload, wake and frame_fast read the first frame after a wake of a circuit that powers up asleep, and wake's time counts from the trigger that the sequencer captures 25 ns before it raises wake. The select overlap, which needs the sequencer's transistors, is the least over every handover of the frame bench. The 40 MHz rows run with fast high: settle and stability with `at` set to 10 pF and fast, frame_fast at a 25 ns clock with a lead-in of 24 clocks, power_fast on the whole circuit at tt, and powerdown with its clock raised to 40 MHz and fast high for its second microsecond of sleep. The model, logic and flow rows come from the project's own command benches: the model bench fits the real-number model at each corner in both modes and compares its settling with the transistors', the logic bench runs the sequencer's RTL around the model in Icarus at 20 and 40 MHz, and the flow bench routes the sequencer with the kit's stock OpenROAD flow at a 25 ns clock. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, resistors and capacitors high), ff_hot (1.9 V, 85 C, resistors and capacitors low). The table is signoff's own (its spec/table.md), copied unchanged. The rows from "First read after wake" on are the project's own. kumux.toml ended SIGNOFF PASS: fault_circuit_model, the follower's body planted on vss in the drawn channel and its schematic, was caught by follower_gain at 0.861 to 0.862, and fault_logic by logic_bench with 4758 failed checks. In the same run `signoff run signoff/kumux_core.toml` ended SIGNOFF PASS (DRC and LVS clean, phase margin of the extracted signal buffer 74.17 to 76.45 degrees at 20 pF, Iq 1.36 to 1.71 mA, fault_layout caught by LVS and fault_circuit by core_phase_margin at 16.2 to 17.4 degrees), and `signoff run signoff/kumux_array.toml` ended SIGNOFF PASS: DRC and LVS clean, array_offset_sigma 0.87 to 1.43 mV over the ten samples against 4 mV, and fault_array_layout caught by LVS. `signoff run signoff/kumux_slow_hot.toml` ended SIGNOFF PASS with inl_slow_hot at 0.465 % (below). The extracted buses carry 238 fF (force_sig), 261 fF (sense_sig), 130 fF (force_ref) and 62 fF (sense_ref) of wiring, as extracted at commit a6deba9, against the 80 fF a bus once estimated. The commits that follow the CI run change only documents, plots and the opening comment of signoff/kumux_slow_hot.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
